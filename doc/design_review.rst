@@ -1,0 +1,148 @@
+Design review
+=============
+
+The VDBA is a weak-inversion OTA with a PMOS DTMOS input pair that drives the
+current output z, followed by a unity-gain buffer that copies z to w, for
+SKY130 and IHP SG13G2. Its plan was examined once before any design work, from
+three sides: ordinary operation, limits and mode changes, and budgets. The
+review worked from the requirements and the plan alone, by reading and hand
+calculation, and its findings DR1 to DR10 are listed below with the fix now in
+the plan. A second review added case R2-1, which concerns the level at which z
+and w rest in feedback. Apart from the DTMOS input pair cell (dtpair) on
+SKY130, which is being drawn, nothing of the VDBA is built yet. No covering
+test or run exists for any finding so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 35 8 30 20
+
+   * - Identifier
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR1
+     - A diode-connected pfet with large W/L settles at a V_SD of one or two
+       U_T in fs at 85 °C. Its saturated copies then carry 1.4 to 2.8 times
+       their ratio, which raises gm and supply current at the corner budgeted
+       as the lowest.
+     - high
+     - Every diode-connected device must keep V_GS of at least 4 U_T at the
+       hot fast corner and must still fit the supply at the cold slow corner.
+       Both are hard constraints of the sizing tool.
+     - Not yet written. Planned as a pytest case on the diode V_GS constraint
+       and the gm and supply_current rows at fs, 85 °C.
+   * - DR2
+     - With the body at the source, the full threshold spread of
+       pfet_01v8_lvt between sf at -40 °C and fs at 85 °C appears in V_SG.
+       The hand estimate of 0.55 V exceeds the 0.38 V window at 0.5 V. At
+       10 nA the spread is 0.28 V with the body at vdd against 0.21 V for a
+       DTMOS device, which leaves such mirrors less margin.
+     - medium
+     - Every pfet of the block is a DTMOS device in its own n-well, as in the
+       paper.
+     - Not yet written. Planned as the supply_current and gm rows at sf,
+       -40 °C, 0.5 V and at fs, 85 °C, 0.8 V, together with the corner
+       crossing runs.
+   * - DR3
+     - Both kits give mismatch per device, and a pair differs by √2 times
+       that figure. A design sized for σ = 8 mV with per-device numbers taken
+       as pair numbers shows about 11.3 mV, and 3σ alone then exceeds 30 mV.
+       A σ estimated from 40 samples also carries about 11% sampling error.
+     - high
+     - The equation layer stores the per-device σ and applies √2 for a pair.
+       Sizing aims at a predicted \|mean\| + 3σ of at most 20 mV.
+     - Not yet written. Planned as a pytest case that compares the spread of
+       40 seeded samples of one pfet pair and one nfet mirror with the
+       prediction.
+   * - DR4
+     - Tripling the width of one input of the DTMOS pair shifts the mean
+       offset by U_T ln 3, which is 28.4 mV at 27 °C and below the 30 mV
+       limit by itself. An opposing systematic offset of a few mV, or better
+       matching from larger devices, can hide the fault.
+     - medium
+     - The offset row also runs at tt, 85 °C, 0.5 V, where U_T ln 3 is
+       33.9 mV. The patch widens the input whose shift adds to the nominal
+       systematic offset, and ``necova size`` prints the predicted faulted
+       mean + 3σ with its margin on each kit.
+     - Not yet written. Planned as the offset fault on both kits.
+   * - DR5
+     - With gate and body tied, the input transconductance is g_m + g_mb,
+       close to I_D/U_T, while the plan computed gm = I_T/(2 n U_T) and came
+       out low by the slope factor n. The gm window is then off centre
+       (187 nA/V at -40 °C against 250 nA/V), and a tool that reads the
+       gate-only g_m mispredicts every corner.
+     - medium
+     - gm is taken from dI_D/dV_G of the gate-tied tables, and the tail
+       current is centred from the tables near 6.6 nA.
+     - Not yet written. Planned as a pytest point on one DTMOS device where
+       an error by the factor n shows, and the gm_prediction row.
+   * - DR6
+     - At -40 °C and 0.5 V the input window is 60 mV wide in fs and 80 mV in
+       sf, while a margin of 2 U_T on each side needs 80.4 mV. The width is
+       about V_DD minus 4.6 U_T minus the V_GS of the nfet loads and does not
+       depend on the replica, and ``necova size`` could never finish.
+     - medium
+     - The nfet loads get the W/L that lowers their cold V_GS within the DR1
+       limit at the hot fast corner. The margin is restated as gm at vcm,
+       with the replica's 3σ mismatch applied, inside the gm row at every
+       corner.
+     - Not yet written. Planned as the window and vcm that ``necova size``
+       prints for each corner, and the gm row.
+   * - DR7
+     - At fs and 85 °C a DTMOS pair device at 3.75 nA sits near V_SG of -10
+       to -60 mV, below a V_GS sweep that starts at 0 V. Diodes sit at V_DS
+       of 1 to 2 U_T, where five evenly spread V_DS points give at most one
+       sample. Lookups there are extrapolated or clamped.
+     - medium
+     - V_GS is swept from -0.3 V, and V_DS has points at 1, 2, 3, 4 and 6 U_T
+       and near the rail. A lookup outside the table raises an error.
+     - Not yet written. Planned as a pytest case that asks for a point
+       outside the table and must fail.
+   * - DR8
+     - With the junction parameters of pfet_01v8_lvt, a DTMOS pair device
+       near 20 um² at 0.19 V forward bias passes 2.6 to 5% of its 3.75 nA
+       into the junction in sf at 85 °C. The planned 1% limit leaves the
+       sizing without a solution, and the same current would load vcm in any
+       bench that ties an input to it.
+     - medium
+     - The 1% rule is dropped. The equation layer computes the junction
+       current from the kit's diode law together with its effect on gm and
+       offset, and benches drive p and n from a voltage-controlled copy of
+       vcm.
+     - Not yet written. Planned as a pytest point that compares the
+       predicted junction current with ngspice at sf, 85 °C.
+   * - DR9
+     - The SG13G2 deck applies NW.b1 (1.8 um) only between wells of
+       different nets and NW.b (0.62 um) between wells of the same net.
+       Moving the two middle wells of the ABBA row, both on net n, to 1.0 um
+       is clean on SG13G2 although it fails nwell.2a (1.27 um) on SKY130.
+     - medium
+     - The spacing fault moves an A well toward its B neighbour (nets p and
+       n), to 1.2 um on SG13G2 and 1.0 um on SKY130, and names the rule it
+       expects to fail.
+     - Not yet written. Planned as the drc fault on both kits.
+   * - DR10
+     - The CI budget counted four benches, but the plan needs six (supply,
+       gm, buffer, offset, psrr and noise), three offset corners of 40
+       samples and the fault runs. About 132 corner runs, 120 mismatch runs
+       and 100 fault runs on SKY130 at 4 s each take about 24 minutes on one
+       core.
+     - low
+     - The budget table is corrected, and CI runs the two kits in parallel.
+     - Not yet written. Planned as the CI time that ``.ci/run`` prints.
+   * - R2-1
+     - With w fed back to n and p held at vcm, as in a VDBA filter, z and w
+       rest at vcm, yet the gm and buffer_gain rows hold z at 0.25 V and
+       pass. On SKY130 in sf at -40 °C and 0.5 V, vcm lies between 0.03 and
+       0.11 V. At vcm = 50 mV the z nfet has V_DS = 2.5 U_T and g_ds near
+       13 nS against gm near 140 nA/V, which gives an OTA gain of only about
+       10, and a 50 mVpp signal takes z to 25 mV, where the gain is about 3.
+     - medium
+     - The block's description in README.md states that z and w rest at vcm
+       in feedback. The sizing must
+       keep the saturation voltage of z and a 50 mVpp swing above vss at the
+       vcm level, and project benches for gm, z output conductance and buffer
+       gain at vcm are needed at every corner.
+     - Not yet written. The case stays open in signoff/pending under the
+       row ``vdba:sizing``.

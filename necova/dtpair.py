@@ -1,0 +1,96 @@
+from dataclasses import dataclass
+
+from .circuit import Circuit, Device, Port
+from .layout.dtmos import dtmos_unit
+from .layout.placement import Box, LayoutError, Placement, Shape
+from .layout.ring import substrate_ring
+
+PORTS = (Port("p", "input"), Port("n", "input"), Port("tail", "inout"), Port("da", "output"),
+         Port("db", "output"), Port("vdd", "supply"), Port("vss", "ground"))
+SIDES = {"a": ("p", "da"), "b": ("n", "db")}
+BUS_PITCH = 600
+BUS_WIDTH = 320
+
+
+@dataclass(frozen=True)
+class Dtpair:
+    """The DTMOS input pair: units in common-centroid order, a dummy at each end, a substrate ring around."""
+
+    width_um: float = 5.0
+    length_um: float = 2.0
+    units: int = 2
+    name: str = "dtpair"
+
+    def __post_init__(self):
+        if not isinstance(self.units, int) or self.units < 1:
+            raise LayoutError(f"units must be a whole number of at least 1 for each side, not {self.units!r}")
+
+    @property
+    def order(self):
+        return "ABBA" * (self.units // 2) + "AB" * (self.units % 2)
+
+    def devices(self):
+        found, count = [], {"a": 0, "b": 0}
+        found.append(Device("dummy_left", "pfet", self.width_um, self.length_um, "vdd", "vdd", "vdd", "vdd"))
+        for side in self.order.lower():
+            count[side] += 1
+            gate, drain = SIDES[side]
+            found.append(Device(f"{side}{count[side]}", "pfet", self.width_um, self.length_um, drain, gate, "tail", gate))
+        found.append(Device("dummy_right", "pfet", self.width_um, self.length_um, "vdd", "vdd", "vdd", "vdd"))
+        return tuple(found)
+
+    def circuit(self):
+        return Circuit(self.name, PORTS, self.devices())
+
+    def placement(self, kit):
+        circuit = self.circuit()
+        circuit.check_sizes(kit)
+        unit = dtmos_unit(kit, self.width_um, self.length_um)
+        spacing = kit.rule("nwell.2a") + 130
+        pitch = unit.well.width + spacing
+        units = [unit.moved(index * pitch, 0) for index in range(len(circuit.devices))]
+
+        below = ["tail", "da", "db"]
+        above = ["p", "n", "vdd"]
+        left, right = units[0].well.left, units[-1].well.right
+        bus_y = {}
+        for index, net in enumerate(below):
+            bus_y[net] = unit.well.bottom - 400 - BUS_WIDTH // 2 - index * BUS_PITCH
+        for index, net in enumerate(above):
+            bus_y[net] = unit.well.top + 400 + BUS_WIDTH // 2 + index * BUS_PITCH
+        buses = {net: Box(left, y - BUS_WIDTH // 2, right, y + BUS_WIDTH // 2) for net, y in bus_y.items()}
+
+        placement = Placement(self.name)
+        for device, drawn in zip(circuit.devices, units):
+            placement.extend(drawn.shapes)
+            if device.shorted:
+                plate = Box(drawn.source_strip.left, drawn.source_strip.bottom, drawn.drain_strip.right, drawn.gate_pad.top)
+                placement.add("met1", plate, "vdd")
+                self.strip(placement, drawn.gate_pad, buses["vdd"], "vdd")
+                continue
+            placement.add("met1", drawn.gate_pad, device.gate)
+            self.strip(placement, drawn.gate_pad, buses[device.gate], device.gate)
+            self.strip(placement, drawn.source_strip, buses[device.source], device.source)
+            self.strip(placement, drawn.drain_strip, buses[device.drain], device.drain)
+
+        for net, box in buses.items():
+            placement.add("met2", box, net)
+            placement.pin(net, "met2", box)
+
+        inside = Box(left, buses[below[-1]].bottom, right, buses[above[-1]].top).grown(600)
+        shapes, metal = substrate_ring(kit, inside, "vss")
+        placement.extend(shapes)
+        for box in metal:
+            placement.pin("vss", "met1", box)
+        return placement.normalized()
+
+    @staticmethod
+    def strip(placement, start, bus, net):
+        """A metal 1 strip from a contact to a metal 2 bus, with one via at the bus."""
+        width = BUS_WIDTH
+        centre = (start.left + start.right) // 2
+        centre -= centre % 5
+        bottom, top = (bus.bottom, start.top) if bus.top < start.bottom else (start.bottom, bus.top)
+        placement.add("met1", Box(centre - width // 2, bottom, centre + width // 2, top), net)
+        middle = (bus.bottom + bus.top) // 2
+        placement.add("via", Box(centre - 75, middle - 75, centre + 75, middle + 75), net)
