@@ -6,8 +6,9 @@ current output z, followed by a unity-gain buffer that copies z to w, for
 SKY130 and IHP SG13G2. Its plan was examined once before any design work, from
 three sides: ordinary operation, limits and mode changes, and budgets. The
 review worked from the requirements and the plan alone, by reading and hand
-calculation, and its findings DR1 to DR10 are listed below with the fix now in
-the plan. A second review added case R2-1, which concerns the level at which z
+calculation. Several findings were then checked with ngspice runs recorded in
+the review, and the figures quoted from those runs were not repeated for this
+table. The findings DR1 to DR10 are listed below with the fix now in the plan. A second review added case R2-1, which concerns the level at which z
 and w rest in feedback. Apart from the DTMOS input pair cell (dtpair) on
 SKY130, which is being drawn, nothing of the VDBA is built yet. No covering
 test or run exists for any finding so far.
