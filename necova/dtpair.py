@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from .circuit import Circuit, Device, Port
 from .layout.dtmos import dtmos_unit
-from .layout.placement import Box, LayoutError, Placement, Shape
+from .layout.placement import Box, LayoutError, Placement
 from .layout.ring import substrate_ring
 
 PORTS = (Port("p", "input"), Port("n", "input"), Port("tail", "inout"), Port("da", "output"),
@@ -66,12 +66,12 @@ class Dtpair:
             if device.shorted:
                 plate = Box(drawn.source_strip.left, drawn.source_strip.bottom, drawn.drain_strip.right, drawn.gate_pad.top)
                 placement.add("met1", plate, "vdd")
-                self.strip(placement, drawn.gate_pad, buses["vdd"], "vdd")
+                self.strip(kit, placement, drawn.gate_pad, buses["vdd"], "vdd")
                 continue
             placement.add("met1", drawn.gate_pad, device.gate)
-            self.strip(placement, drawn.gate_pad, buses[device.gate], device.gate)
-            self.strip(placement, drawn.source_strip, buses[device.source], device.source)
-            self.strip(placement, drawn.drain_strip, buses[device.drain], device.drain)
+            self.strip(kit, placement, drawn.gate_pad, buses[device.gate], device.gate)
+            self.strip(kit, placement, drawn.source_strip, buses[device.source], device.source)
+            self.strip(kit, placement, drawn.drain_strip, buses[device.drain], device.drain)
 
         for net, box in buses.items():
             placement.add("met2", box, net)
@@ -85,12 +85,12 @@ class Dtpair:
         return placement.normalized()
 
     @staticmethod
-    def strip(placement, start, bus, net):
+    def strip(kit, placement, start, bus, net):
         """A metal 1 strip from a contact to a metal 2 bus, with one via at the bus."""
-        width = BUS_WIDTH
+        width, half_via = BUS_WIDTH, kit.rule("via.1a") // 2
         centre = (start.left + start.right) // 2
-        centre -= centre % 5
+        centre -= centre % kit.grid_nm
         bottom, top = (bus.bottom, start.top) if bus.top < start.bottom else (start.bottom, bus.top)
         placement.add("met1", Box(centre - width // 2, bottom, centre + width // 2, top), net)
         middle = (bus.bottom + bus.top) // 2
-        placement.add("via", Box(centre - 75, middle - 75, centre + 75, middle + 75), net)
+        placement.add("via", Box(centre - half_via, middle - half_via, centre + half_via, middle + half_via), net)
