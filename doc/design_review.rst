@@ -8,8 +8,9 @@ three sides: ordinary operation, limits and mode changes, and budgets. The
 review worked from the requirements and the plan alone, by reading and hand
 calculation. Several findings were then checked with ngspice runs recorded in
 the review, and the figures quoted from those runs were not repeated for this
-table. The findings DR1 to DR10 are listed below with the fix now in the plan. A second review added case R2-1, which concerns the level at which z
-and w rest in feedback. Apart from the DTMOS input pair cell (dtpair) on
+table. The findings DR1 to DR10 are listed below with the fix now in the
+plan. A second review added case R2-1, which concerns the level at which z and
+w rest in feedback. Apart from the DTMOS input pair cell (dtpair) on
 SKY130, which is being drawn, nothing of the VDBA is built yet. No covering
 test or run exists for any finding so far.
 

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from .circuit import Circuit, Device, Port
-from .layout.dtmos import dtmos_unit
+from .layout.dtmos import dtmos_unit, wire_width
 from .layout.placement import Box, LayoutError, Placement
 from .layout.ring import substrate_ring
 
@@ -9,7 +9,6 @@ PORTS = (Port("p", "input"), Port("n", "input"), Port("tail", "inout"), Port("da
          Port("db", "output"), Port("vdd", "supply"), Port("vss", "ground"))
 SIDES = {"a": ("p", "da"), "b": ("n", "db")}
 BUS_PITCH = 600
-BUS_WIDTH = 320
 
 
 @dataclass(frozen=True)
@@ -46,6 +45,7 @@ class Dtpair:
         circuit = self.circuit()
         circuit.check_sizes(kit)
         unit = dtmos_unit(kit, self.width_um, self.length_um)
+        width = wire_width(kit)
         spacing = kit.rule("nwell.2a") + 130
         pitch = unit.well.width + spacing
         units = [unit.moved(index * pitch, 0) for index in range(len(circuit.devices))]
@@ -55,10 +55,10 @@ class Dtpair:
         left, right = units[0].well.left, units[-1].well.right
         bus_y = {}
         for index, net in enumerate(below):
-            bus_y[net] = unit.well.bottom - 400 - BUS_WIDTH // 2 - index * BUS_PITCH
+            bus_y[net] = unit.well.bottom - 400 - width // 2 - index * BUS_PITCH
         for index, net in enumerate(above):
-            bus_y[net] = unit.well.top + 400 + BUS_WIDTH // 2 + index * BUS_PITCH
-        buses = {net: Box(left, y - BUS_WIDTH // 2, right, y + BUS_WIDTH // 2) for net, y in bus_y.items()}
+            bus_y[net] = unit.well.top + 400 + width // 2 + index * BUS_PITCH
+        buses = {net: Box(left, y - width // 2, right, y + width // 2) for net, y in bus_y.items()}
 
         placement = Placement(self.name)
         for device, drawn in zip(circuit.devices, units):
@@ -87,7 +87,7 @@ class Dtpair:
     @staticmethod
     def strip(kit, placement, start, bus, net):
         """A metal 1 strip from a contact to a metal 2 bus, with one via at the bus."""
-        width, half_via = BUS_WIDTH, kit.rule("via.1a") // 2
+        width, half_via = wire_width(kit), kit.rule("via.1a") // 2
         centre = (start.left + start.right) // 2
         centre -= centre % kit.grid_nm
         bottom, top = (bus.bottom, start.top) if bus.top < start.bottom else (start.bottom, bus.top)

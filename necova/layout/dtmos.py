@@ -29,6 +29,11 @@ def cuts(start, end, size, space, margin):
     return [first + index * (size + space) for index in range(count)]
 
 
+def wire_width(kit):
+    """Metal 1 strips and metal 2 buses: one via with its enclosure on both sides."""
+    return kit.rule("via.1a") + 2 * max(kit.rule("via.5a"), kit.rule("m2.5"))
+
+
 def snap(value, grid=5):
     return value - value % grid
 
@@ -46,7 +51,7 @@ def dtmos_unit(kit, width_um, length_um):
     mcon, mcon_space = kit.rule("ct.1"), kit.rule("ct.2")
     li_over = kit.rule("li.5")
     m1_over = kit.rule("m1.5")
-    strip = kit.rule("via.1a") + 2 * kit.rule("via.5a")
+    strip = wire_width(kit)
 
     # the contact sits as far from the gate as from the diffusion edge
     side = 2 * 140 + licon
