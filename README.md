@@ -29,7 +29,7 @@ Ports p, n, tail, da, db and vdd are labelled on metal 2 buses, vss on the metal
 
 ### VDBA operating point in feedback
 
-In a VDBA filter w is fed back to an input (n) while p is held at vcm, so z and w rest at vcm and not at mid-rail. On SKY130 in sf at -40 °C and 0.5 V the reference vcm lies between about 0.03 and 0.11 V (the plan's ngspice sweep of a DTMOS pair into nfet_01v8_lvt diodes, not repeated here), while the z output needs one saturation voltage (about 80 mV) above vss. The sizing must therefore keep z in saturation with a 50 mVpp swing at the vcm level of every corner, and the gm, z output conductance and buffer gain are to be measured there by the project's own benches as well as at mid-rail. The case stays open under the row `vdba:sizing` of signoff/pending until the VDBA exists, because the locked list takes no new row of the project's own.
+In a VDBA filter w is fed back to an input (n) while p is held at vcm, so z and w rest at vcm and not at mid-rail. On SKY130 in sf at -40 °C and 0.5 V the reference vcm lies between about 0.03 and 0.11 V (the plan's ngspice sweep of a DTMOS pair into nfet_01v8_lvt diodes, not repeated here), while the z output needs one saturation voltage (about 80 mV, a hand figure of the second review) above vss. The sizing must therefore keep z in saturation with a 50 mVpp swing at the vcm level of every corner, and the gm, z output conductance and buffer gain are to be measured there by the project's own benches as well as at mid-rail. The case stays open under the row `vdba:sizing` of signoff/pending until the VDBA exists, because the locked list takes no new row of the project's own.
 
 ## Set-up and use
 
