@@ -1,8 +1,10 @@
 KITS := sky130
+TABLE_KITS := sky130 sg13g2
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+TABLE_SOURCES := necova/gmid.py necova/spice.py necova/kits/__init__.py
 
-.PHONY: all build signoff test views clean
+.PHONY: all build signoff tables test views clean
 
 all: build signoff
 
@@ -17,7 +19,15 @@ build: $(VENV)/installed
 signoff: build
 	$(foreach kit,$(KITS),signoff run signoff/vdba_$(kit).toml &&) true
 
-test: $(VENV)/installed
+# gm/ID tables, one ngspice run for each process corner of a kit
+tables: $(foreach kit,$(TABLE_KITS),build/gmid/$(kit)/done)
+
+build/gmid/%/done: $(VENV)/installed $(TABLE_SOURCES) necova/kits/%.py
+	$(PYTHON) -m necova.cli tables $*
+	$(PYTHON) -m necova.cli tables $* --summary
+	touch $@
+
+test: $(VENV)/installed tables
 	$(PYTHON) -m pytest -q
 
 # committed abstracts, compared with the built ones by signoff's rebuilt check

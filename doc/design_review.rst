@@ -10,9 +10,9 @@ calculation. Several findings were then checked with ngspice runs recorded in
 the review, and the figures quoted from those runs were not repeated for this
 table. The findings DR1 to DR10 are listed below with the fix now in the
 plan. A second review added case R2-1, which concerns the level at which z and
-w rest in feedback. Apart from the DTMOS input pair cell (dtpair) on
-SKY130, which is being drawn, nothing of the VDBA is built yet. No covering
-test or run exists for any finding so far.
+w rest in feedback. The DTMOS input pair cell (dtpair) on SKY130 and the
+gm/ID tables of both kits are built. The rest of the VDBA is not, so most
+findings have no covering test or run yet.
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +77,11 @@ test or run exists for any finding so far.
      - medium
      - gm is taken from dI_D/dV_G of the gate-tied tables, and the tail
        current is centred from the tables near 6.6 nA.
-     - Not yet written. Planned as a pytest point on one DTMOS device where
-       an error by the factor n shows, and the gm_prediction row.
+     - In part. ``tests/test_tables.py`` checks on both kits that the
+       gate-tied transconductance of a DTMOS pfet exceeds the gate-only g_m
+       by 1.1 to 1.6 and equals g_m + g_mb within 2%. At the test's point
+       (W/L = 5/2, V_SG = 0.15 V, tt, 27 °C) the tables built with this
+       check gave 1.33 on SKY130 and 1.23 on SG13G2. The gm_prediction row is not written yet.
    * - DR6
      - At -40 °C and 0.5 V the input window is 60 mV wide in fs and 80 mV in
        sf, while a margin of 2 U_T on each side needs 80.4 mV. The width is
@@ -99,8 +102,9 @@ test or run exists for any finding so far.
      - medium
      - V_GS is swept from -0.3 V, and V_DS has points at 1, 2, 3, 4 and 6 U_T
        and near the rail. A lookup outside the table raises an error.
-     - Not yet written. Planned as a pytest case that asks for a point
-       outside the table and must fail.
+     - ``tests/test_tables.py`` asks for a point just inside and just
+       outside each end of the L, W, V_DS, V_GS and temperature axes on both
+       kits. Every outside point raises an error.
    * - DR8
      - With the junction parameters of pfet_01v8_lvt, a DTMOS pair device
        near 20 um² at 0.19 V forward bias passes 2.6 to 5% of its 3.75 nA

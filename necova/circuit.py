@@ -99,12 +99,8 @@ class Circuit:
         lines = [f".subckt {self.name} {' '.join(port.name for port in self.ports)}"]
         for device in self.devices:
             model = kit.device(device.role).model
-            width = number(device.width_um * 1e-6 / kit.length_scale)
-            length = number(device.length_um * 1e-6 / kit.length_scale)
-            lines.append(f"x{device.name} {' '.join(device.terminals)} {model} w={width} l={length} nf=1")
+            parameters = kit.instance_parameters(device.width_um, device.length_um)
+            lines.append(f"x{device.name} {' '.join(device.terminals)} {model} {parameters} nf=1")
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 
-
-def number(value):
-    return f"{value:.6g}"

@@ -125,3 +125,17 @@ def test_circuit_refuses_twice_used_names():
     device = Device("a1", "pfet", 5, 2, "d", "g", "s", "g")
     with pytest.raises(CircuitError, match="device names used twice: a1"):
         Circuit("twice", (Port("d", "output"),), (device, device))
+
+
+def test_every_instance_gives_its_junctions(built):
+    for name, _, _, parameters in instances((built / "dtpair.spice").read_text()):
+        given = dict(word.split("=") for word in parameters)
+        width = float(given["w"])
+        assert float(given["as"]) == pytest.approx(width * 0.29), name
+        assert float(given["ad"]) == pytest.approx(width * 0.29), name
+        assert float(given["ps"]) == pytest.approx(2 * (width + 0.29)), name
+        assert float(given["pd"]) == pytest.approx(2 * (width + 0.29)), name
+
+
+def test_sg13g2_instances_take_metres_and_leave_junctions_to_the_kit():
+    assert load("sg13g2").instance_parameters(2.0, 0.5) == "w=2e-06 l=5e-07"

@@ -23,6 +23,26 @@ class DeviceKind:
     min_length_um: float
     max_width_um: float
     max_length_um: float
+    polarity: str = "n"
+
+
+@dataclass(frozen=True)
+class Simulation:
+    library: str
+    sections: dict
+    probe: str
+    operating_point: dict
+    table_lengths_um: dict = field(default_factory=dict)
+    table_widths_um: dict = field(default_factory=dict)
+    spiceinit: str = ""
+    diffusion_um: float = 0.0
+
+    def section(self, process):
+        try:
+            return self.sections[process]
+        except KeyError:
+            raise KitError(f"no model section for the process {process!r}; "
+                           f"known: {', '.join(self.sections)}") from None
 
 
 @dataclass(frozen=True)
@@ -35,6 +55,7 @@ class Kit:
     layers: dict
     rules: dict
     metals: tuple = field(default=())
+    simulation: Simulation = None
 
     def rule(self, name):
         try:
@@ -55,7 +76,19 @@ class Kit:
             raise KitError(f"{self.name} has no layer named {name}") from None
 
 
-KITS = {"sky130": "sky130"}
+    def instance_parameters(self, width_um, length_um):
+        """W, L and, where the models leave them at zero, the junction areas and perimeters."""
+        scale = 1e-6 / self.length_scale
+        words = [f"w={width_um * scale:.6g}", f"l={length_um * scale:.6g}"]
+        side = self.simulation.diffusion_um if self.simulation else 0.0
+        if side:
+            area = width_um * side * scale ** 2
+            perimeter = 2 * (width_um + side) * scale
+            words += [f"as={area:.6g}", f"ad={area:.6g}", f"ps={perimeter:.6g}", f"pd={perimeter:.6g}"]
+        return " ".join(words)
+
+
+KITS = {"sky130": "sky130", "sg13g2": "sg13g2"}
 
 
 def load(name):

@@ -1,8 +1,8 @@
-from . import DeviceKind, Kit, Rule
+from . import DeviceKind, Kit, Rule, Simulation
 
 DEVICES = {
     "pfet": DeviceKind("sky130_fd_pr__pfet_01v8_lvt", min_width_um=0.42, min_length_um=0.35,
-                       max_width_um=100.0, max_length_um=20.0),
+                       max_width_um=100.0, max_length_um=20.0, polarity="p"),
     "nfet": DeviceKind("sky130_fd_pr__nfet_01v8_lvt", min_width_um=0.42, min_length_um=0.15,
                        max_width_um=100.0, max_length_um=20.0),
 }
@@ -78,6 +78,18 @@ RULES = {
     "m2.5": Rule(0.085, "met2 enclosure of via on two sides"),
 }
 
+# the models leave as, ad, ps and pd at zero, which drops the junctions, so every instance gives
+# them with 0.29 um of diffusion beside the gate as the kit's symbols do
+SIMULATION = Simulation(
+    library="sky130A/libs.tech/combined/sky130.lib.spice",
+    sections={process: process for process in ("tt", "ff", "ss", "fs", "sf")},
+    probe="@m.{instance}.m{model}[{name}]",
+    operating_point={"gm": "gm", "gds": "gds", "gmb": "gmbs", "cgg": "cgg"},
+    table_lengths_um={"pfet": (0.35, 0.5, 1, 2, 4, 8, 16), "nfet": (0.15, 0.5, 1, 2, 4, 8, 16)},
+    table_widths_um={"pfet": (0.42, 1, 2, 5, 10), "nfet": (0.42, 1, 2, 5, 10)},
+    diffusion_um=0.29,
+)
+
 KIT = Kit(
     name="sky130",
     pdk="sky130A",
@@ -87,4 +99,5 @@ KIT = Kit(
     layers=LAYERS,
     rules=RULES,
     metals=("li1", "met1", "met2"),
+    simulation=SIMULATION,
 )

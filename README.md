@@ -31,12 +31,42 @@ Ports p, n, tail, da, db and vdd are labelled on metal 2 buses, vss on the metal
 
 In a VDBA filter w is fed back to an input (n) while p is held at vcm, so z and w rest at vcm and not at mid-rail. On SKY130 in sf at -40 °C and 0.5 V the reference vcm lies between about 0.03 and 0.11 V (the plan's ngspice sweep of a DTMOS pair into nfet_01v8_lvt diodes, not repeated here), while the z output needs one saturation voltage (about 80 mV, a hand figure of the second review) above vss. The sizing must therefore keep z in saturation with a 50 mVpp swing at the vcm level of every corner, and the gm, z output conductance and buffer gain are to be measured there by the project's own benches as well as at mid-rail. The case stays open under the row `vdba:sizing` of signoff/pending until the VDBA exists, because the locked list takes no new row of the project's own.
 
+## gm/ID tables
+
+`make tables` (or `necova tables KIT`) sweeps both transistor kinds of a kit at the five process corners and writes `build/gmid/KIT/PROCESS.npz`. Each corner is one ngspice deck that holds every swept device, so the models load once per corner, and the temperature is changed between analyses with `option temp`. Each deck runs in its own folder under `build/runs/tables/`, with one ngspice thread, and the corners of a kit run in parallel on the free cores. A line is printed as each corner finishes. The tables are build products and are not committed.
+
+| Axis | SKY130 | SG13G2 |
+|---|---|---|
+| Devices | pfet_01v8_lvt, nfet_01v8_lvt | sg13_lv_pmos, sg13_lv_nmos |
+| L (um) | 0.35 (nfet 0.15), 0.5, 1, 2, 4, 8, 16 | 0.13, 0.5, 1, 2, 5, 10, 20, 40, 80 |
+| W (um) | 0.42, 1, 2, 5, 10 | 0.15, 0.5, 1, 2, 5, 10 |
+| Body | at the source, or on the gate (DTMOS) | as SKY130 |
+| V_GS | -0.3 V to 0.8 V in 5 mV steps | as SKY130 |
+| V_DS | 1, 2, 3, 4 and 6 U_T, then 0.2 V to 0.8 V in 0.1 V steps | as SKY130 |
+| Temperature | -40, 27 and 85 °C | as SKY130 |
+
+Voltages and currents are magnitudes in the device's conducting sense, so a pfet's V_GS is its V_SG and its I_D flows out of the drain. Each point holds I_D at the drain terminal, g_m, g_ds, g_mb, C_gg and the body current I_B, which is positive in the direction a forward-biased source junction drives it (into an nfet's body, out of a pfet's well). SKY130 instances carry their junction areas and perimeters, because the kit's models leave them at zero. SG13G2 instances take W and L in metres, the kit's wrapper computes their junctions, and each run folder holds a copy of the kit's `.spiceinit`. The SG13G2 models are stated valid up to L = 10 um. The longer points are there for the long, narrow nfets of nanoampere mirrors and rely on PSP outside its fitted range.
+
+`necova.gmid.Table` interpolates I_D, g_m/I_D and the gate-tied transconductance dI_D/dV_G at a device, corner, temperature, body tie, L, W, V_GS and V_DS. The gate-tied transconductance is the derivative of the swept I_D, so with the body on the gate it contains g_mb as well. Interpolation is multilinear in log L, log W, V_DS and V_GS. Currents and transconductances are divided by 1 - exp(-V_DS/U_T) and interpolated through their logarithm, which keeps the few-U_T points of V_DS accurate. Corner and temperature are not interpolated. A point outside an axis, a missing table and a truncated or garbled file each raise `TableError` with the cause.
+
+`necova tables KIT --summary` prints V_GS at 5 nA for W/L = 1 um/1 um at V_DS = 0.2 V for every device, corner and temperature, with the spread over all fifteen. The spreads from `make tables` at commit "gm/ID tables for both kits" were these.
+
+| Device | Body at the source | Body on the gate |
+|---|---|---|
+| sky130 pfet_01v8_lvt | 0.594 V (0.555 V in sf at -40 °C, -0.039 V in fs at 85 °C) | 0.442 V |
+| sky130 nfet_01v8_lvt | 0.207 V | 0.166 V |
+| sg13_lv_pmos | 0.226 V (0.332 V in fs at -40 °C, 0.130 V in ff at 85 °C) | 0.192 V |
+| sg13_lv_nmos | 0.251 V | 0.219 V |
+
+The slow pfet is the section sf on SKY130 and fs on SG13G2, as the rows show, so every later step reads a corner's behaviour from these tables and not from its name.
+
 ## Set-up and use
 
-A fresh machine needs two commands:
+A fresh machine needs these commands:
 
     make        # builds every netlist, layout and LEF from source and runs signoff on each configuration
-    make test   # the test suite
+    make tables # the gm/ID tables of both kits
+    make test   # the test suite, after the tables
 
 `make` makes a virtual environment in `.venv` with the project's Python dependencies (numpy, scipy, klayout and pytest) on its first run. The tools ngspice, magic, netgen and klayout must be on the path, and so must `signoff`, the sign-off command that the project needs. signoff judges DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the LEF and the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
@@ -50,7 +80,7 @@ The locked specification is `signoff/vdba_sky130.limits.toml` and `signoff/vdba_
 
 | Path | Contents |
 |---|---|
-| necova/ | the generator: kits, circuit, layout, command line |
+| necova/ | the generator: kits, gm/ID tables, circuit, layout, command line |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | views/ | committed views (LEF) |
 | tests/ | pytest cases, tests/cases for inputs the project writes, tests/fixtures for files from elsewhere |
