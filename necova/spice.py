@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-FAILURE = re.compile(r"^\s*(error|fatal)|could not find|singular matrix|timestep too small|no convergence|aborted|iteration limit|"
-                     r"unknown (subckt|model|parameter)", re.IGNORECASE)
+FAILURE = re.compile(r"^\s*(error|fatal)|could not find|singular matrix|timestep too small|no convergence|"
+                     r"aborted|iteration limit|unknown (subckt|model|parameter)", re.IGNORECASE)
 
 
 class NgspiceError(RuntimeError):
@@ -59,20 +59,30 @@ def read_raw(path):
     return vectors
 
 
-def run_ngspice(kit, text, folder, name="deck.sp"):
-    """Run one deck in its own folder with one thread, the kit's .spiceinit beside it and the folder as HOME,
-    so no user start-up file is read. Returns ngspice's output; a failed run raises NgspiceError."""
+def run_ngspice(kit, text, folder, name="deck.sp", init=()):
+    """Run one deck in its own folder with one thread and the folder as HOME, so no user start-up file is
+    read. The folder's .spiceinit is the kit's, if it has one, followed by the init lines (a seed, say).
+    kit may be None for a deck of ideal elements. Returns ngspice's output; a failed run raises NgspiceError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(text)
-    pdk_root = os.environ.get("PDK_ROOT", "")
-    if not pdk_root:
-        raise NgspiceError("PDK_ROOT is not set")
-    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder.resolve()), PDK=kit.pdk)
-    if kit.simulation.spiceinit:
-        shutil.copy(Path(pdk_root) / kit.simulation.spiceinit, folder / ".spiceinit")
     if shutil.which("ngspice") is None:
         raise NgspiceError("ngspice is not on the path")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder.resolve()))
+    start = []
+    if kit is not None:
+        pdk_root = os.environ.get("PDK_ROOT", "")
+        if not pdk_root:
+            raise NgspiceError("PDK_ROOT is not set")
+        environment["PDK"] = kit.pdk
+        if kit.simulation.spiceinit:
+            start.append((Path(pdk_root) / kit.simulation.spiceinit).read_text())
+    start += [f"{line}\n" for line in init]
+    spiceinit = folder / ".spiceinit"
+    if start:
+        spiceinit.write_text("".join(start))
+    elif spiceinit.exists():
+        spiceinit.unlink()
 
     log = folder / f"{Path(name).stem}.out"
     with open(log, "w") as output:

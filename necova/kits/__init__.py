@@ -24,6 +24,8 @@ class DeviceKind:
     max_width_um: float
     max_length_um: float
     polarity: str = "n"
+    vt_mismatch_mv_um: float = 0.0
+    beta_mismatch_pct_um: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -32,17 +34,19 @@ class Simulation:
     sections: dict
     probe: str
     operating_point: dict
+    mismatch_sections: dict = field(default_factory=dict)
     table_lengths_um: dict = field(default_factory=dict)
     table_widths_um: dict = field(default_factory=dict)
     spiceinit: str = ""
     diffusion_um: float = 0.0
 
-    def section(self, process):
+    def section(self, process, mismatch=False):
+        sections = self.mismatch_sections if mismatch else self.sections
         try:
-            return self.sections[process]
+            return sections[process]
         except KeyError:
-            raise KitError(f"no model section for the process {process!r}; "
-                           f"known: {', '.join(self.sections)}") from None
+            kind = "mismatch section" if mismatch else "model section"
+            raise KitError(f"no {kind} for the process {process!r}; known: {', '.join(sections)}") from None
 
 
 @dataclass(frozen=True)

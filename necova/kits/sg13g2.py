@@ -4,14 +4,17 @@ from . import DeviceKind, Kit, Simulation
 # outside its fitted range
 DEVICES = {
     "pfet": DeviceKind("sg13_lv_pmos", min_width_um=0.15, min_length_um=0.13,
-                       max_width_um=10.0, max_length_um=80.0, polarity="p"),
+                       max_width_um=10.0, max_length_um=80.0, polarity="p",
+                       vt_mismatch_mv_um=2.2, beta_mismatch_pct_um=0.33),
     "nfet": DeviceKind("sg13_lv_nmos", min_width_um=0.15, min_length_um=0.13,
-                       max_width_um=10.0, max_length_um=80.0),
+                       max_width_um=10.0, max_length_um=80.0,
+                       vt_mismatch_mv_um=3.9, beta_mismatch_pct_um=0.5),
 }
 
 SIMULATION = Simulation(
     library="ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
     sections={process: f"mos_{process}" for process in ("tt", "ff", "ss", "fs", "sf")},
+    mismatch_sections={process: f"mos_{process}_mismatch" for process in ("tt", "ff", "ss", "fs", "sf")},
     probe="@n.{instance}.n{model}[{name}]",
     operating_point={"gm": "gm", "gds": "gds", "gmb": "gmb", "cgg": "cgg"},
     table_lengths_um={"pfet": (0.13, 0.5, 1, 2, 5, 10, 20, 40, 80), "nfet": (0.13, 0.5, 1, 2, 5, 10, 20, 40, 80)},

@@ -2,9 +2,10 @@ from . import DeviceKind, Kit, Rule, Simulation
 
 DEVICES = {
     "pfet": DeviceKind("sky130_fd_pr__pfet_01v8_lvt", min_width_um=0.42, min_length_um=0.35,
-                       max_width_um=100.0, max_length_um=20.0, polarity="p"),
+                       max_width_um=100.0, max_length_um=20.0, polarity="p",
+                       vt_mismatch_mv_um=10.89),
     "nfet": DeviceKind("sky130_fd_pr__nfet_01v8_lvt", min_width_um=0.42, min_length_um=0.15,
-                       max_width_um=100.0, max_length_um=20.0),
+                       max_width_um=100.0, max_length_um=20.0, vt_mismatch_mv_um=5.456),
 }
 
 # gds layer and datatype
@@ -83,6 +84,7 @@ RULES = {
 SIMULATION = Simulation(
     library="sky130A/libs.tech/combined/sky130.lib.spice",
     sections={process: process for process in ("tt", "ff", "ss", "fs", "sf")},
+    mismatch_sections={process: f"{process}_mm" for process in ("tt", "ff", "ss", "fs", "sf")},
     probe="@m.{instance}.m{model}[{name}]",
     operating_point={"gm": "gm", "gds": "gds", "gmb": "gmbs", "cgg": "cgg"},
     table_lengths_um={"pfet": (0.35, 0.5, 1, 2, 4, 8, 16), "nfet": (0.15, 0.5, 1, 2, 4, 8, 16)},
