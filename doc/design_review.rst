@@ -10,8 +10,8 @@ calculation. Several findings were then checked with ngspice runs recorded in
 the review, and the figures quoted from those runs were not repeated for this
 table. The findings DR1 to DR10 are listed below with the fix now in the
 plan. A second review added case R2-1, which concerns the level at which z and
-w rest in feedback. The DTMOS input pair cell (dtpair) on SKY130 and the
-gm/ID tables of both kits are built. The rest of the VDBA is not, so most
+w rest in feedback. The DTMOS input pair cell (dtpair) on SKY130, the
+gm/ID tables of both kits and the equation layer are built. The rest of the VDBA is not, so most
 findings have no covering test or run yet.
 
 .. list-table::
@@ -54,9 +54,11 @@ findings have no covering test or run yet.
      - high
      - The equation layer stores the per-device σ and applies √2 for a pair.
        Sizing aims at a predicted \|mean\| + 3σ of at most 20 mV.
-     - Not yet written. Planned as a pytest case that compares the spread of
-       40 seeded samples of one pfet pair and one nfet mirror with the
-       prediction.
+     - In part. ``tests/test_mismatch.py`` compares the spread of 40 seeded
+       samples with the prediction on both kits: the DTMOS pair (5/2, two
+       units a side) at -14.2% on SKY130 and -3.0% on SG13G2, the nfet
+       mirror at -5.1% and +11.5%, against a limit of 25%. The sizing target
+       of 20 mV is not written yet.
    * - DR4
      - Tripling the width of one input of the DTMOS pair shifts the mean
        offset by U_T ln 3, which is 28.4 mV at 27 °C and below the 30 mV
@@ -81,7 +83,11 @@ findings have no covering test or run yet.
        gate-tied transconductance of a DTMOS pfet exceeds the gate-only g_m
        by 1.1 to 1.6 and equals g_m + g_mb within 2%. At the test's point
        (W/L = 5/2, V_SG = 0.15 V, tt, 27 °C) the tables built with this
-       check gave 1.33 on SKY130 and 1.23 on SG13G2. The gm_prediction row is not written yet.
+       check gave 1.33 on SKY130 and 1.23 on SG13G2. ``tests/test_equations.py``
+       compares the equation layer's DTMOS g_m/I_D with the gate-tied ngspice
+       derivative (+1.2% on SKY130, +0.0% on SG13G2), where the body-at-source
+       slope misses by 23.5% and 17.3%. The gm_prediction row is not written
+       yet.
    * - DR6
      - At -40 °C and 0.5 V the input window is 60 mV wide in fs and 80 mV in
        sf, while a margin of 2 U_T on each side needs 80.4 mV. The width is
@@ -116,8 +122,10 @@ findings have no covering test or run yet.
        current from the kit's diode law together with its effect on gm and
        offset, and benches drive p and n from a voltage-controlled copy of
        vcm.
-     - Not yet written. Planned as a pytest point that compares the
-       predicted junction current with ngspice at sf, 85 °C.
+     - In part. ``tests/test_junction.py`` compares the junction current of
+       a 5/4 DTMOS pfet at 0.19 V and 85 °C with ngspice, -0.7% in sf on
+       SKY130 and 0.0% in fs on SG13G2. Its effect on gm and offset enters
+       with the sizing tool, which is not written yet.
    * - DR9
      - The SG13G2 deck applies NW.b1 (1.8 um) only between wells of
        different nets and NW.b (0.62 um) between wells of the same net.

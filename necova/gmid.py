@@ -254,35 +254,46 @@ class Table:
             self.corners[process] = load_table(self.kit, process, self.folder)
         return self.corners[process]
 
-    def lookup(self, role, process, temperature, tie, length_um, width_um, vgs, vds):
-        """Interpolated point. V_GS and V_DS are magnitudes in the device's conducting sense (V_SG for a pfet)."""
+    def column(self, role, process, temperature, tie, length_um, width_um, vds):
+        """Every quantity over the whole V_GS axis at one L, W and V_DS, as arrays by name."""
         data = self.corner(process)
         temperature_index = discrete(data["temperatures"], temperature, "temperature", "C")
         if tie not in TIES:
             raise TableError(f"body tie {tie!r} is not one of {', '.join(TIES)}")
         if role not in self.kit.devices:
-            raise TableError(f"{self.kit.name} has no device {role!r}; the tables hold {', '.join(sorted(self.kit.devices))}")
+            raise TableError(f"{self.kit.name} has no device {role!r}; "
+                             f"the tables hold {', '.join(sorted(self.kit.devices))}")
 
         thermal = thermal_voltage(temperature)
+        vds_values = data["vds"][temperature_index]
         spots = [bracket(np.log(data[f"{role}.lengths"]), math.log(length_um), "L", length_um, "um",
                          data[f"{role}.lengths"]),
                  bracket(np.log(data[f"{role}.widths"]), math.log(width_um), "W", width_um, "um",
                          data[f"{role}.widths"]),
-                 bracket(data["vds"][temperature_index], vds, "V_DS", vds, "V", data["vds"][temperature_index]),
-                 bracket(data["vgs"], vgs, "V_GS", vgs, "V", data["vgs"])]
-        drain_factor = 1 - np.exp(-data["vds"][temperature_index] / thermal)
+                 bracket(vds_values, vds, "V_DS", vds, "V", vds_values)]
+        drain_factor = 1 - np.exp(-vds_values / thermal)
+        return {quantity: interpolate(data[f"{role}.{tie}.{quantity}"][temperature_index], spots, drain_factor,
+                                      1 - math.exp(-vds / thermal), normalized=quantity in NORMALIZED,
+                                      logarithmic=quantity in LOGARITHMIC)
+                for quantity in QUANTITIES + ("gm_gate_tied",)}
 
+    def lookup(self, role, process, temperature, tie, length_um, width_um, vgs, vds):
+        """Interpolated point. V_GS and V_DS are magnitudes in the device's conducting sense (V_SG for a pfet)."""
+        columns = self.column(role, process, temperature, tie, length_um, width_um, vds)
+        axis = self.corner(process)["vgs"]
+        index, fraction = bracket(axis, vgs, "V_GS", vgs, "V", axis)
         values = {}
-        for quantity in QUANTITIES + ("gm_gate_tied",):
-            grid = data[f"{role}.{tie}.{quantity}"][temperature_index]
-            values[quantity] = interpolate(grid, spots, drain_factor, 1 - math.exp(-vds / thermal),
-                                           normalized=quantity in NORMALIZED, logarithmic=quantity in LOGARITHMIC)
+        for quantity, values_along in columns.items():
+            low, high = values_along[index], values_along[index + 1]
+            if quantity in LOGARITHMIC and low > 0 and high > 0:
+                values[quantity] = float(math.exp((1 - fraction) * math.log(low) + fraction * math.log(high)))
+            else:
+                values[quantity] = float((1 - fraction) * low + fraction * high)
         return Point(**values)
 
     def current_column(self, role, process, temperature, tie, length_um, width_um, vds):
         """I_D over the whole V_GS axis at one L, W and V_DS."""
-        return np.array([self.lookup(role, process, temperature, tie, length_um, width_um, vgs, vds).id
-                         for vgs in self.corner(process)["vgs"]])
+        return self.column(role, process, temperature, tie, length_um, width_um, vds)["id"]
 
     def vgs_at(self, role, process, temperature, tie, length_um, width_um, vds, current):
         axis = self.corner(process)["vgs"]
@@ -304,8 +315,9 @@ def discrete(axis, value, label, unit):
 
 
 def bracket(axis, position, label, value, unit, shown):
-    """Index and fraction along a rising axis; outside it is an error."""
-    tolerance = 1e-9 * max(1.0, abs(axis[-1] - axis[0]))
+    """Index and fraction along a rising axis; outside it is an error. The tolerance covers the 1 uV rounding
+    of the V_DS axis, so a lookup at exactly one U_T stays inside."""
+    tolerance = max(1e-6, 1e-9 * abs(axis[-1] - axis[0]))
     if not axis[0] - tolerance <= position <= axis[-1] + tolerance:
         raise TableError(f"{label} = {value:g} {unit} is outside the table's {shown[0]:g} to {shown[-1]:g} {unit}")
     index = int(np.clip(np.searchsorted(axis, position, side="right") - 1, 0, len(axis) - 2))
@@ -314,19 +326,23 @@ def bracket(axis, position, label, value, unit, shown):
 
 
 def interpolate(grid, spots, drain_factor, drain_target, normalized, logarithmic):
-    """Multilinear in (log L, log W, V_DS, V_GS). Currents and transconductances are divided by
+    """Multilinear in (log L, log W, V_DS) for every V_GS at once. Currents and transconductances are divided by
     1 - exp(-V_DS/U_T) first, which makes them nearly flat between the few-U_T points of V_DS, and positive
-    quantities go through their logarithm, which suits their exponential rise with V_GS."""
-    (li, lf), (wi, wf), (di, df), (gi, gf) = spots
-    cube = grid[li:li + 2, wi:wi + 2, di:di + 2, gi:gi + 2]
-    weights = np.einsum("i,j,k,l->ijkl", [1 - lf, lf], [1 - wf, wf], [1 - df, df], [1 - gf, gf])
+    quantities go through their logarithm, which suits their power-law dependence on W and L."""
+    (li, lf), (wi, wf), (di, df) = spots
+    cube = grid[li:li + 2, wi:wi + 2, di:di + 2, :]
+    weights = np.einsum("i,j,k->ijk", [1 - lf, lf], [1 - wf, wf], [1 - df, df])[..., None]
     target = 1.0
     if normalized:
         cube = cube / drain_factor[di:di + 2].reshape(1, 1, 2, 1)
         target = drain_target
-    if logarithmic and np.all(cube > 0):
-        return float(np.exp(np.sum(weights * np.log(cube))) * target)
-    return float(np.sum(weights * cube) * target)
+    linear = np.sum(weights * cube, axis=(0, 1, 2))
+    if not logarithmic:
+        return linear * target
+    positive = np.all(cube > 0, axis=(0, 1, 2))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        logarithmic_values = np.exp(np.sum(weights * np.log(np.where(cube > 0, cube, 1.0)), axis=(0, 1, 2)))
+    return np.where(positive, logarithmic_values, linear) * target
 
 
 def load_table(kit, process, folder):

@@ -1,3 +1,4 @@
+from necova.equations import thermal_voltage
 import os
 import shutil
 
@@ -9,6 +10,7 @@ from necova.cli import main
 from necova.gmid import Table, TableError, spread
 from necova.kits import KitError, load
 from necova.spice import NgspiceError, read_raw, run_ngspice
+from single_device import operating_point, printed
 
 KITS = ("sky130", "sg13g2")
 ROLES = ("pfet", "nfet")
@@ -52,6 +54,13 @@ def test_lookup_inside_each_axis_passes_and_just_outside_fails(table):
             table.lookup(**dict(base, **{key: outside}))
 
 
+def test_lookup_at_exactly_one_thermal_voltage_passes(table):
+    base, _ = axis_cases(table)
+    for temperature in (-40, 27, 85):
+        point = table.lookup(**dict(base, temperature=temperature, vds=thermal_voltage(temperature)))
+        assert point.id > 0
+
+
 def test_lookup_of_an_unknown_corner_tie_or_device_fails(table):
     base, _ = axis_cases(table)
     with pytest.raises(KitError, match="no model section for the process 'tf'"):
@@ -73,47 +82,15 @@ POINTS = {
 }
 
 
-def single_device(kit, role, point):
-    """I_D and g_m of one device from its own operating-point run."""
-    kind = kit.device(role)
-    if kind.polarity == "p":
-        nets = {"d": "d", "g": "0", "s": "s", "b": "0" if point["tie"] == "gate" else "s"}
-        sources = [f"vs s 0 {point['vgs']}", f"vd s d {point['vds']}"]
-    else:
-        nets = {"d": "d", "g": "g", "s": "0", "b": "g" if point["tie"] == "gate" else "0"}
-        sources = [f"vg g 0 {point['vgs']}", f"vd d 0 {point['vds']}"]
-    probe = kit.simulation.probe.format(instance="xm", model=kind.model, name="gm")
-    parameters = kit.instance_parameters(point["width_um"], point["length_um"])
-    return "\n".join([
-        f"one {kind.model} at {point['process']}, {point['temperature']} C",
-        f'.lib "$PDK_ROOT/{kit.simulation.library}" {kit.simulation.section(point["process"])}',
-        f".temp {point['temperature']}",
-        *sources,
-        "vprobe d dd 0",
-        f"xm dd {nets['g']} {nets['s']} {nets['b']} {kind.model} {parameters}",
-        ".control", "op",
-        "print i(vprobe)", f"print {probe}",
-        ".endc", ".end", ""])
-
-
-def printed(text, name):
-    for line in text.splitlines():
-        if line.strip().lower().startswith(name.lower()) and "=" in line:
-            return float(line.split("=")[1])
-    raise AssertionError(f"ngspice printed no {name}")
-
-
 @pytest.mark.parametrize("kit_name,role", sorted(POINTS))
 def test_table_point_equals_a_single_device_run(kit_name, role, tables_folder, tmp_path):
     kit = load(kit_name)
     point = POINTS[(kit_name, role)]
     found = Table(kit, tables_folder).lookup(role, **point)
 
-    deck = single_device(kit, role, point).replace("$PDK_ROOT", str(os.environ["PDK_ROOT"]))
-    text = run_ngspice(kit, deck, tmp_path)
-    sign = -1 if kit.device(role).polarity == "p" else 1
-    current = sign * printed(text, "i(vprobe)")
-    gm = printed(text, kit.simulation.probe.format(instance="xm", model=kit.device(role).model, name="gm"))
+    current, gm = operating_point(kit, role, tmp_path, process=point["process"],
+                                  temperature=point["temperature"], width_um=point["width_um"],
+                                  length_um=point["length_um"], tie=point["tie"], vgs=point["vgs"], vds=point["vds"])
     assert found.id == pytest.approx(current, rel=0.01)
     assert found.gm == pytest.approx(gm, rel=0.01)
 

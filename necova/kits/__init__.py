@@ -39,6 +39,7 @@ class Simulation:
     table_widths_um: dict = field(default_factory=dict)
     spiceinit: str = ""
     diffusion_um: float = 0.0
+    surface_potential_v: float = 0.85
 
     def section(self, process, mismatch=False):
         sections = self.mismatch_sections if mismatch else self.sections

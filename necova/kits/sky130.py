@@ -80,7 +80,9 @@ RULES = {
 }
 
 # the models leave as, ad, ps and pd at zero, which drops the junctions, so every instance gives
-# them with 0.29 um of diffusion beside the gate as the kit's symbols do
+# them with 0.29 um of diffusion beside the gate as the kit's symbols do. phi0 = 0.85 V is near
+# 2 phi_F for the 1.7e17 cm-3 channel doping of the lvt models; the tables' forward-bias range cannot
+# separate it from gamma, so the body-effect fit holds it fixed
 SIMULATION = Simulation(
     library="sky130A/libs.tech/combined/sky130.lib.spice",
     sections={process: process for process in ("tt", "ff", "ss", "fs", "sf")},
@@ -90,6 +92,7 @@ SIMULATION = Simulation(
     table_lengths_um={"pfet": (0.35, 0.5, 1, 2, 4, 8, 16), "nfet": (0.15, 0.5, 1, 2, 4, 8, 16)},
     table_widths_um={"pfet": (0.42, 1, 2, 5, 10), "nfet": (0.42, 1, 2, 5, 10)},
     diffusion_um=0.29,
+    surface_potential_v=0.85,
 )
 
 KIT = Kit(

@@ -49,7 +49,7 @@ Voltages and currents are magnitudes in the device's conducting sense, so a pfet
 
 `necova.gmid.Table` interpolates I_D, g_m/I_D and the gate-tied transconductance dI_D/dV_G at a device, corner, temperature, body tie, L, W, V_GS and V_DS. The gate-tied transconductance is the derivative of the swept I_D, so with the body on the gate it contains g_mb as well. Interpolation is multilinear in log L, log W, V_DS and V_GS. Currents and transconductances are divided by 1 - exp(-V_DS/U_T) and interpolated through their logarithm, which keeps the few-U_T points of V_DS accurate. Corner and temperature are not interpolated. A point outside an axis, a missing table and a truncated or garbled file each raise `TableError` with the cause.
 
-`necova tables KIT --summary` prints V_GS at 5 nA for W/L = 1 um/1 um at V_DS = 0.2 V for every device, corner and temperature, with the spread over all fifteen. The spreads from `make tables` at commit "gm/ID tables for both kits" were these.
+`necova tables KIT --summary` prints V_GS at 5 nA for W/L = 1 um/1 um at V_DS = 0.2 V for every device, corner and temperature, with the spread over all fifteen. The spreads from `make tables` at commit "gm/ID tables for both kits, one model load per corner" were these.
 
 | Device | Body at the source | Body on the gate |
 |---|---|---|
@@ -59,6 +59,33 @@ Voltages and currents are magnitudes in the device's conducting sense, so a pfet
 | sg13_lv_nmos | 0.251 V | 0.219 V |
 
 The slow pfet is the section sf on SKY130 and fs on SG13G2, as the rows show, so every later step reads a corner's behaviour from these tables and not from its name.
+
+## Equations
+
+`necova.equations` holds the weak-inversion law I_D = I_S (W/L) exp((V_GS - V_TH)/(n U_T)) (1 - exp(-V_DS/U_T)) with V_TH = V_T0 + γ (sqrt(φ0 + V_SB) - sqrt(φ0)), and for a DTMOS pfet V_SB = -V_SG. `fit(table, role, process, temperature, L, W)` takes n and I_S from the straight stretch of ln I_D where g_m/I_D stays within 5% of its peak (the plateau), V_T0 from the point where g_m n U_T/I_D falls to 0.618, and γ from the shift between the gate-tied and body-at-source sweeps at equal current, with φ0 = 0.85 V from the kit file. A fit without a plateau or with a body-effect residual above 2 mV raises `FitError`, and a fitted n below 1 is flagged as nonphysical. The gate-tied slope factor is n_DT = n/(1 + γ/(2 sqrt(φ0 - V_SG))).
+
+The law holds only on its plateau. On SKY130 the plateau of a 5/2 pfet at tt and 27 °C ends near 0.74 nA, and above it the law overestimates the current (by 29% at V_T0 - 0.2 V). The sizing therefore reads currents and transconductances from the tables and uses the law for slope factors, threshold shifts and cross-checks.
+
+`necova.junction` computes the forward current of a pfet's source-to-well junction from the kit's own model card: BSIM4 with diomod 1 on SKY130, and JUNCAP2 on SG13G2 with its ideal, Shockley-Read-Hall, trap-assisted and band-to-band parts. Mismatch uses the kits' Pelgrom coefficients per device (SKY130 A_VT 10.89 mV um for the pfet and 5.456 mV um for the nfet, SG13G2 2.2 and 3.9 mV um with 0.33 and 0.5 %um for the current factor), √2 of that for a matched pair, and for a DTMOS pair the threshold term times n_DT/n.
+
+The proofs run pytest against single-device ngspice runs at tt and 27 °C unless noted. The figures are from the runs of `tests/test_equations.py`, `tests/test_junction.py` and `tests/test_mismatch.py` on the tables of this commit.
+
+| Proof | SKY130 | SG13G2 | Limit |
+|---|---|---|---|
+| I_D at one and two thirds of the plateau, pfet 5/2 | -0.4%, -0.8% | +0.9%, -0.4% | 10% |
+| the same, nfet 5/2 | -0.3%, -1.1% | +0.8%, -0.3% | 10% |
+| I_D(U_T)/I_D(6 U_T) against 0.632/0.998, pfet, nfet (2/4 and 2/5) | -8.4%, +8.7% | +1.0%, -9.1% | 5% |
+| DTMOS g_m/I_D against the gate-tied derivative, 5/2 at 0.1 nA | +1.2% (body at source -23.5%) | +0.0% (-17.3%) | 5% (above 15%) |
+| threshold shift at V_SB = -0.2 V, pfet 5/2 | 5.8 mV (-65.6 against -59.8 mV) | 0.6 mV | 10 mV |
+| junction current, 5/4 pfet at 0.19 V, 85 °C (sf on SKY130, fs on SG13G2) | -0.7% | 0.0% | 30% |
+| σ of 40 seeded samples, DTMOS pair 5/2 with two units a side | -14.2% (2.22 against 2.59 mV) | -3.0% (0.551 against 0.568 mV) | 25% |
+| σ of 40 seeded samples, nfet mirror 2/4 at 5 nA | -5.1% | +11.5% | 25% |
+
+The drain term misses on three devices because the models keep a drain-voltage dependence beyond 1 - exp(-V_DS/U_T) at these geometries (on the SKY130 nfet it stays near +9% at every L from 2 um up), so copy errors at a few U_T are read from the tables, which hold V_DS points at 1, 2, 3, 4 and 6 U_T. These cases stay in `tests/misses`. The SKY130 junction is compared at 85 °C only, because ngspice's gmin of 1e-12 S puts a floor of gmin × V_SG under the body current at colder temperatures.
+
+## Filter formulas
+
+`necova.filters` builds the voltage-mode biquad of "Ultra-Low Voltage VDBA Design by Using PMOS DTMOS Transistors" (section 3, Table 3, Eq. 5 to 8) from ideal VCCS elements and two capacitors, runs an ngspice AC analysis and reads ω0 and Q from the response. `tests/test_filters.py` compares them with ω0 = sqrt(gm1 gm2/(C1 C2)) and Q = sqrt(gm1 C2/(gm2 C1)) for two unequal parameter sets in both orders of gm1 and gm2 (largest error 0.002%, limit 1%), and takes ±1% finite differences for every parameter, whose sensitivities land within 0.0003 of ±1/2 with the signs of Eq. 7 and 8 (limit 0.02). ω0 and Q are read from the low-pass output. The band-pass row of Table 3 appears misprinted in the paper, since the circuit gives -V2 gm1 s C2/D, and no test reads that output.
 
 ## Set-up and use
 
@@ -70,7 +97,7 @@ A fresh machine needs these commands:
 
 `make` makes a virtual environment in `.venv` with the project's Python dependencies (numpy, scipy, klayout and pytest) on its first run. The tools ngspice, magic, netgen and klayout must be on the path, and so must `signoff`, the sign-off command that the project needs. signoff judges DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the LEF and the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
-scipy is declared for the equation layer's fits and is not imported yet. gdsfactory and the kits' own PCell libraries are not used, because every shape is drawn by the project's generator from its rule table.
+scipy serves the equation layer's fits. gdsfactory and the kits' own PCell libraries are not used, because every shape is drawn by the project's generator from its rule table.
 
 ## Specification and open items
 
