@@ -1,10 +1,14 @@
 KITS := sky130
 TABLE_KITS := sky130 sg13g2
+DESIGN_KITS := sky130
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 TABLE_SOURCES := necova/gmid.py necova/spice.py necova/kits/__init__.py
 
-.PHONY: all build signoff tables test views clean
+SIZING_SOURCES := necova/vdba.py necova/vdba_sizing.py necova/predict.py necova/buffer.py necova/sizing.py \
+	necova/equations.py
+
+.PHONY: all build signoff tables designs test views clean
 
 all: build signoff
 
@@ -27,12 +31,19 @@ build/gmid/%/done: $(VENV)/installed $(TABLE_SOURCES) necova/kits/%.py
 	$(PYTHON) -m necova.cli tables $* --summary
 	touch $@
 
+# design records from the sizing tool; the committed ones under designs/ are compared by signoff
+designs: $(foreach kit,$(DESIGN_KITS),build/designs/vdba_$(kit).toml)
+
+build/designs/vdba_%.toml: build/gmid/%/done $(SIZING_SOURCES) necova/kits/%.py signoff/vdba_%.limits.toml
+	$(PYTHON) -m necova.cli size $*
+
 test: $(VENV)/installed tables
 	$(PYTHON) -m pytest -q
 
 # committed abstracts, compared with the built ones by signoff's rebuilt check
-views: build
+views: build designs
 	$(foreach kit,$(KITS),cp build/$(kit)/dtpair.lef views/$(kit)/dtpair.lef &&) true
+	$(foreach kit,$(DESIGN_KITS),cp build/designs/vdba_$(kit).toml designs/vdba_$(kit).toml &&) true
 
 clean:
 	rm -rf build

@@ -8,11 +8,13 @@ three sides: ordinary operation, limits and mode changes, and budgets. The
 review worked from the requirements and the plan alone, by reading and hand
 calculation. Several findings were then checked with ngspice runs recorded in
 the review, and the figures quoted from those runs were not repeated for this
-table. The findings DR1 to DR10 are listed below with the fix now in the
-plan. A second review added case R2-1, which concerns the level at which z and
-w rest in feedback. The DTMOS input pair cell (dtpair) on SKY130, the
-gm/ID tables of both kits and the equation layer are built. The rest of the VDBA is not, so most
-findings have no covering test or run yet.
+table. The findings DR1 to DR10 of the first round and DR11 to DR24 of the
+later rounds are listed below with the fix now in the plan. A second review
+added case R2-1, which concerns the level at which z and w rest in feedback.
+The DTMOS input pair cell (dtpair) on SKY130, the gm/ID tables of both kits,
+the equation layer and the sizing tool with the SKY130 design record are
+built. The VDBA's netlist, benches and layout are not, so several findings are
+covered only by the sizing tool's predictions so far.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +147,122 @@ findings have no covering test or run yet.
      - low
      - The budget table is corrected, and CI runs the two kits in parallel.
      - Not yet written. Planned as the CI time that ``.ci/run`` prints.
+   * - DR11
+     - With 4 U_T for tail and pair, the input window at fs, -40 °C and
+       0.5 V is 0.5 V minus 161 mV minus the load V_GS, which leaves -6 to
+       20 mV against the 25 mV that vcm ± 12.5 mV needs, so the sizing tool
+       could never write a record.
+     - high
+     - Saturation is not a rule of its own (see DR18). The hard constraints
+       are the rows as the tool predicts them.
+     - ``necova size sky130`` prints the row window and the vcm band at
+       every corner and checks gm, the follower slope and the band there.
+   * - DR12
+     - In feedback z rests one buffer offset away from w, and a small
+       bulk-driven pair refers its mismatch to the input by about n/(n - 1),
+       so z can reach its floor at sf, -40 °C, 0.5 V. No row held z free.
+     - high
+     - The buffer pair and mirror are sized for matching, and every
+       follower and gm prediction moves z by the 3σ sum of both offsets.
+     - The sizing report's follower slope with the offsets in all four
+       signs. The rows follower_gain and follower_gain_mc are not written
+       yet.
+   * - DR13
+     - With 1 pF on z the follower's loop crosses over near 20 kHz while the
+       buffer closes near 3.7 kHz, and the block peaks by 13 to 16 dB.
+     - high
+     - The block is specified for 10 pF on z, the buffer's closed-loop
+       bandwidth must be at least three times gm/(2π × 10 pF), and the
+       peaking is held at 1 dB.
+     - ``necova size`` checks the buffer bandwidth against the crossover and
+       the predicted peaking at every corner. The row follower_peaking is
+       not written yet.
+   * - DR14
+     - The buffer's z well and the DTMOS wells pass forward current, and
+       the kit's vertical pnp turns it into substrate current that no
+       transistor model holds.
+     - medium
+     - The tool predicts the well and pnp currents, with the pnp gain read
+       from an ngspice sweep of the kit's own vertical pnp at the same
+       emitter bias, and counts them in gm and supply current.
+     - The sizing report's wells_pa and pnp_pa columns. The datasheet is not
+       written yet.
+   * - DR15
+     - The buffer's tail, load and replica copy had their bodies at vdd,
+       which needed a second bias diode, and the budget left out the
+       replica branch.
+     - low
+     - Every pfet current source is a DTMOS copy of the one bias diode.
+     - The topology in ``necova/vdba.py`` and the predicted supply current,
+       which counts every branch (``tests/test_sizing.py`` compares it with
+       the sum of the record's branch currents).
+   * - DR16
+     - A DTMOS pfet diode that fits 0.5 V in sf at -40 °C sits near
+       1.5 U_T in fs at 85 °C, and its copies carry about 1.3 times their
+       ratio.
+     - high
+     - The copy error is predicted from the tables and counted in supply
+       current and gm.
+     - ``tests/test_sizing.py`` compares the predicted copy error of the
+       bias diode at fs, 85 °C with ngspice within 5%. The report prints
+       the diode's V_DS over U_T at every corner.
+   * - DR17
+     - A plain DTMOS diode reference gives vcm near 0.48 V at the hot fast
+       corners, where the buffer and follower fail.
+     - high
+     - The reference is a DTMOS copy of the bias diode feeding a DTMOS
+       replica down to vcm, with an nfet sink and an nfet clamp, and the
+       tool prints its level, band and margin at every corner.
+     - The sizing report's vcm and band columns and the vcm_band check.
+   * - DR18
+     - Saturation rules on the pair and the z pfet leave no vcm at fs,
+       85 °C, 0.5 V, yet the feasibility block passed every row there.
+     - high
+     - Saturation is printed, not gated.
+     - The report's table of V_DS over U_T.
+   * - DR19
+     - The bias chain's 3σ mismatch takes gm in sf at 85 °C below 70 nA/V.
+     - medium
+     - The predicted gm carries the bias chain's 3σ current error in the
+       direction that hurts.
+     - The gm and gm_at_vcm checks of ``necova size``, and
+       ``tests/test_sizing.py`` with the gm limit just past the predicted
+       figure at sf, 85 °C.
+   * - DR20
+     - The reference's own mismatch must fit a band that no CI run samples.
+     - medium
+     - The reference's 3σ spread must stay within a sixth of its band at
+       every corner.
+     - The vcm_spread check of ``necova size``. The crossing runs are not
+       done yet.
+   * - DR21
+     - The buffer paragraph and several numbers of the plan were stale.
+     - low
+     - Corrected in the plan.
+     - The supply fault's prediction in the sizing report. The CI time is
+       printed by ``.ci/run``.
+   * - DR22
+     - The offset prediction left out the DTMOS input factor n_DT/n.
+     - low
+     - The equation layer and the sizing apply n_DT/n to the pair.
+     - ``tests/test_mismatch.py`` (40 samples, within 25%) and
+       ``tests/test_sizing.py``, which checks the record's pair σ against
+       √2 times the Pelgrom σ times n_DT/n and the dtpair figure of 2.42 mV.
+   * - DR23
+     - The buffer had a second stable state at 0.8 V and 85 °C with the
+       replica's well on w.
+     - high
+     - The replica's well is on z, and a topology with a second resting
+       state is refused.
+     - The buffer_states check of ``necova size``, from an open-loop sweep
+       of the w-side well up and down at every corner. The row
+       follower_startup is not written yet.
+   * - DR24
+     - DTMOS copies forward-bias their wells into the bias node, which cuts
+       gm by 3 to 9%.
+     - medium
+     - The bias chain is solved with the well current of every copy.
+     - The report's wells_pa column and the gm checks.
    * - R2-1
      - With w fed back to n and p held at vcm, as in a VDBA filter, z and w
        rest at vcm, yet the gm and buffer_gain rows hold z at 0.25 V and

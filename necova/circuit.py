@@ -52,16 +52,29 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    name: str
+    value_pf: float
+    plus: str
+    minus: str
+
+    def __post_init__(self):
+        if not self.value_pf > 0:
+            raise CircuitError(f"capacitor {self.name} must have a positive value, not {self.value_pf!r} pF")
+
+
+@dataclass(frozen=True)
 class Circuit:
     name: str
     ports: tuple
     devices: tuple
+    capacitors: tuple = ()
 
     def __post_init__(self):
         if not NAME.fullmatch(self.name):
             raise CircuitError(f"circuit name {self.name!r} must be lower case letters, digits and _")
         port_names = [port.name for port in self.ports]
-        device_names = [device.name for device in self.devices]
+        device_names = [device.name for device in self.devices] + [item.name for item in self.capacitors]
         for kind, names in (("port", port_names), ("device", device_names)):
             twice = sorted({name for name in names if names.count(name) > 1})
             if twice:
@@ -69,6 +82,9 @@ class Circuit:
         for device in self.devices:
             for net in device.terminals:
                 Net(net)
+        for capacitor in self.capacitors:
+            Net(capacitor.plus)
+            Net(capacitor.minus)
         used = {net for device in self.devices for net in device.terminals}
         for port in self.ports:
             if port.kind not in ("supply", "ground") and port.name not in used:

@@ -7,7 +7,29 @@ from .dtpair import Dtpair
 from .gmid import PROCESSES, Table, TableError, build_tables, summary
 from .kits import KitError, load
 from .layout.placement import LayoutError
+from .buffer import BufferError
+from .predict import PredictionError
+from .sizing import SizingError, write_csv
 from .spice import NgspiceError
+from .vdba import DesignError
+from .vdba_sizing import csv_rows, report, size, starting_design
+
+
+def writable(folder):
+    """The folder, made if needed; an error that names it where it cannot be written."""
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        probe = folder / ".necova-write-test"
+        probe.write_text("")
+        probe.unlink()
+    except OSError as error:
+        raise OutputError(f"cannot write to {folder}: {error.strerror or error}") from None
+    return folder
+
+
+class OutputError(ValueError):
+    pass
 
 
 def build(kit_name, folder, width_um=5.0, length_um=2.0, units=2):
@@ -18,8 +40,7 @@ def build(kit_name, folder, width_um=5.0, length_um=2.0, units=2):
     placement = design.placement(kit)
     abstract = placement.lef(kit)
 
-    folder = Path(folder) / kit_name
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = writable(Path(folder) / kit_name)
     (folder / f"{design.name}.spice").write_text(netlist)
     placement.gds(kit, folder / f"{design.name}.gds")
     (folder / f"{design.name}.lef").write_text(abstract)
@@ -42,13 +63,23 @@ def main(argv=None):
                         help="print V_GS at 5 nA for W/L = 1 from the tables already built, and run nothing")
     tables.add_argument("--corners", default=",".join(PROCESSES), help="process corners, comma separated")
     tables.add_argument("--jobs", type=int, default=0, help="corners run at once (default: the free cores)")
+    sizing = commands.add_parser("size", help="size the VDBA from the locked limits and the tables, and predict "
+                                              "every row at every corner")
+    sizing.add_argument("kit")
+    sizing.add_argument("--out", default="build", help="build folder: tables are read from OUT/gmid, the record "
+                                                       "and report go to OUT/designs")
+    sizing.add_argument("--limits", help="limits file (default signoff/vdba_KIT.limits.toml)")
+    sizing.add_argument("--jobs", type=int, default=0, help="worker processes (default: every core)")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "tables":
             return tables_command(arguments)
+        if arguments.command == "size":
+            return size_command(arguments)
         folder = build(arguments.kit, arguments.out, arguments.width, arguments.length, arguments.units)
-    except (KitError, CircuitError, LayoutError, TableError, NgspiceError) as error:
+    except (KitError, CircuitError, LayoutError, TableError, NgspiceError, OutputError, SizingError, DesignError,
+            PredictionError, BufferError) as error:
         print(f"necova: {error}", file=sys.stderr)
         return 2
     print(f"necova: wrote {folder}")
@@ -67,6 +98,43 @@ def tables_command(arguments):
         raise TableError(f"--jobs must be at least 1, not {arguments.jobs}")
     for path in build_tables(kit, arguments.out, processes, arguments.jobs or None):
         print(f"necova: wrote {path}")
+    return 0
+
+
+def size_command(arguments):
+    kit = load(arguments.kit)
+    if arguments.jobs < 0:
+        raise SizingError(f"--jobs must be at least 1, not {arguments.jobs}")
+    limits = Path(arguments.limits or f"signoff/vdba_{kit.name}.limits.toml")
+    if not limits.is_file():
+        raise SizingError(f"limits file {limits} not found")
+    if not kit.vdba_start:
+        raise SizingError(f"{kit.name} gives no starting design for the VDBA")
+    folder = writable(Path(arguments.out) / "designs")
+    table = Table(kit, Path(arguments.out) / "gmid")
+    for process in PROCESSES:
+        table.corner(process)
+    start = starting_design(kit)
+    record = folder / f"vdba_{kit.name}.toml"
+    if record.exists():
+        record.unlink()
+
+    design, corners, ledger, results = size(kit, table, limits, start, Path(arguments.out) / "runs" / "size" / kit.name,
+                                            report=print, jobs=arguments.jobs or None)
+    text = report(corners, ledger, results)
+    print(text, end="")
+    (folder / f"vdba_{kit.name}.txt").write_text(text)
+    write_csv(folder / f"vdba_{kit.name}.csv", *csv_rows(corners, results))
+    failures = ledger.failures()
+    if failures:
+        for check in failures:
+            print(f"necova: {check.describe()}", file=sys.stderr)
+        print(f"necova: {len(failures)} constraints fail, so no design record is written", file=sys.stderr)
+        return 3
+    header = (f"# written by necova size {kit.name} (necova/vdba_sizing.py) from {limits} and the gm/ID tables; "
+              f"regenerate, never edit")
+    record.write_text(design.record(header))
+    print(f"necova: wrote {record}")
     return 0
 
 

@@ -40,6 +40,8 @@ class Simulation:
     spiceinit: str = ""
     diffusion_um: float = 0.0
     surface_potential_v: float = 0.85
+    pnp: str = ""
+    pnp_libraries: tuple = ()
 
     def section(self, process, mismatch=False):
         sections = self.mismatch_sections if mismatch else self.sections
@@ -61,6 +63,8 @@ class Kit:
     rules: dict
     metals: tuple = field(default=())
     simulation: Simulation = None
+    vdba_start: dict = field(default_factory=dict)
+    mim_density_ff_um2: float = 2.0
 
     def rule(self, name):
         try:

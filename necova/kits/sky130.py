@@ -93,7 +93,20 @@ SIMULATION = Simulation(
     table_widths_um={"pfet": (0.42, 1, 2, 5, 10), "nfet": (0.42, 1, 2, 5, 10)},
     diffusion_um=0.29,
     surface_potential_v=0.85,
+    pnp="{collector} {base} {emitter} sky130_fd_pr__pnp_05v5_W0p68L0p68",
 )
+
+# where the sizing tool starts its search, in unit counts and (W, L, units) in um; the values came from
+# earlier runs of the tool over wider option lists and from ngspice scans of the buffer's bandwidth
+VDBA_START = {
+    "bias_nfet": (2, 16, 1), "bias_diode_units": 10, "bias_output_units": 4,
+    "bias_pfet": (5, 16, 1), "pfet_diode_units": 4,
+    "tail_units": 10, "pair": (5, 1, 4), "load": (10, 4, 3), "load_output": (10, 4, 3),
+    "mirror": (10, 4, 1), "mirror_output": (10, 4, 1),
+    "reference_copy_units": 2, "replica": (10, 8, 4), "reference_sink_units": 1, "clamp": (1, 8, 1),
+    "buffer_tail_units": 6, "buffer_pair": (10, 8, 5), "buffer_mirror": (10, 8, 2), "buffer_output": (10, 4, 4),
+    "buffer_load_units": 8, "replica_copy_units": 4, "replica_sink_units": 3, "miller_pf": 0.4,
+}
 
 KIT = Kit(
     name="sky130",
@@ -105,4 +118,5 @@ KIT = Kit(
     rules=RULES,
     metals=("li1", "met1", "met2"),
     simulation=SIMULATION,
+    vdba_start=VDBA_START,
 )

@@ -9,7 +9,7 @@ One typed object describes each cell. Frozen dataclasses in `necova/circuit.py` 
 | Cell | Kit | State |
 |---|---|---|
 | dtpair | SKY130 | drawn, DRC, LVS, extraction and LEF judged by signoff |
-| vdba | SKY130, SG13G2 | not built, every row open in signoff/pending |
+| vdba | SKY130, SG13G2 | sized on SKY130 (`designs/vdba_sky130.toml`), no netlist or layout yet, every row open in signoff/pending |
 
 ### dtpair
 
@@ -29,7 +29,7 @@ Ports p, n, tail, da, db and vdd are labelled on metal 2 buses, vss on the metal
 
 ### VDBA operating point in feedback
 
-In a VDBA filter w is fed back to an input (n) while p is held at vcm, so z and w rest at vcm and not at mid-rail. On SKY130 in sf at -40 °C and 0.5 V the reference vcm lies between about 0.03 and 0.11 V (the plan's ngspice sweep of a DTMOS pair into nfet_01v8_lvt diodes, not repeated here), while the z output needs one saturation voltage (about 80 mV, a hand figure of the second review) above vss. The sizing must therefore keep z in saturation with a 50 mVpp swing at the vcm level of every corner, and the gm, z output conductance and buffer gain are to be measured there by the project's own benches as well as at mid-rail. The case stays open under the row `vdba:sizing` of signoff/pending until the VDBA exists, because the locked list takes no new row of the project's own.
+In a VDBA filter w is fed back to an input (n) while p is held at vcm, so z and w rest at vcm and not at mid-rail. On SKY130 in sf at -40 °C and 0.5 V the band of vcm in which the rows hold is only 0.095 to 0.150 V (the sizing report of this commit), while the z output needs a few U_T above vss. The sizing tool therefore predicts gm with z at vcm and ±25 mV, and the follower slope in the block's own feedback connection with the 3σ offsets, at every corner. The project's own benches that measure the same at the vcm level are not written yet.
 
 ## gm/ID tables
 
@@ -87,12 +87,42 @@ The drain term misses on three devices because the models keep a drain-voltage d
 
 `necova.filters` builds the voltage-mode biquad of "Ultra-Low Voltage VDBA Design by Using PMOS DTMOS Transistors" (section 3, Table 3, Eq. 5 to 8) from ideal VCCS elements and two capacitors, runs an ngspice AC analysis and reads ω0 and Q from the response. `tests/test_filters.py` compares them with ω0 = sqrt(gm1 gm2/(C1 C2)) and Q = sqrt(gm1 C2/(gm2 C1)) for two unequal parameter sets in both orders of gm1 and gm2 (largest error 0.002%, limit 1%), and takes ±1% finite differences for every parameter, whose sensitivities land within 0.0003 of ±1/2 with the signs of Eq. 7 and 8 (limit 0.02). ω0 and Q are read from the low-pass output. The band-pass row of Table 3 appears misprinted in the paper, since the circuit gives -V2 gm1 s C2/D, and no test reads that output.
 
+## Sizing
+
+`necova size KIT` (or `make designs`) sizes the VDBA from the locked limits file, the gm/ID tables and the equation layer, predicts every row at every corner of the limits file and writes the design record `build/designs/vdba_KIT.toml`, with the report beside it as `vdba_KIT.txt` and `vdba_KIT.csv`. No record is written while a constraint fails, and the tool then exits with status 3 and names the constraint, the device and the corner. `make views` copies the record to `designs/`, and signoff's rebuilt check compares the committed record with the one CI has just built.
+
+The topology is `necova.vdba.Vdba`, a frozen dataclass of unit counts and (W, L, units) sizes that writes the device list.
+
+| Group | Devices |
+|---|---|
+| Bias chain | nfet diode on ibias (nbd), the single bias mirror output (nbo), the DTMOS pfet diode (pbd) that every pfet current source copies |
+| Transconductor | DTMOS tail copy (ptail), the DTMOS pair as the dtpair cell draws it (pa, pb and two dummies), nfet diode loads (nla, nlb), nfet outputs (nza to z, nmb into the pfet mirror), DTMOS pfet mirror (pmd, pmz) |
+| Reference | DTMOS copy (prc) feeding a DTMOS replica diode (prd) down to vcm, an nfet bias copy sinking vcm (nrs) and an nfet diode clamp (ncl) |
+| Buffer | DTMOS tail copy (pbt), bulk-driven pair with wells on z (pbz) and w (pbw), nfet mirror (nbm, nb1), nfet output stage (nbw) with a DTMOS load (pbl), replica gate bias (starved copy prs, replica pbr with its well on z, nfet sink nrg) and the Miller capacitor |
+
+The operating point of each corner comes from the tables. The bias chain is solved with the well current of every DTMOS copy loading the bias node, the pair with its tail, its diode loads and the pnp current of its wells, and the reference from its copy, replica, sink and clamp. The pnp gain is the collector over base current of the kit's own vertical pnp at the same emitter bias, swept by ngspice with gmin lowered, because the transistor models hold the junction but not the pnp. The buffer is characterised by ngspice alone, one deck and one model load for each process corner, with its bias node and nfet bias gate at the levels the tables predict: a DC sweep of z, an AC run at vcm, an open-loop sweep of the w-side well up and down for resting states, and the pnp sweep. Offsets are Pelgrom sigmas from the tables' operating points, and every prediction applies the 3σ of the transconductor, the buffer, the bias chain and the reference in the sense that hurts.
+
+The search starts from the design in the kit file and takes each choice in turn: the tail units, the nfet loads and the pair (the most corners, then the widest band of input levels at which gm and the follower slope hold with the offsets), the pfet mirror (the least systematic offset that leaves its nfet feed 4 U_T), and the reference's copy, replica, clamp and sink (the greatest margin of vcm inside its band less its 3σ). The full prediction then runs at every corner.
+
+The figures below are from `make designs` on this commit. The constraints with the least margin:
+
+| Constraint | Corner | Predicted | Limit |
+|---|---|---|---|
+| follower slope with 3σ offsets | ff, 85 °C, 0.5 V | 0.901 | at least 0.9 |
+| supply current with the bias chain's 3σ | fs, 85 °C, 0.8 V | 74.0 nA | at most 80 nA |
+| gm with the bias chain's 3σ | sf, 85 °C, 0.5 V | 77.6 nA/V | at least 70 nA/V |
+| buffer bandwidth over the loop's crossover | tt, 85 °C, 0.8 V | 3.41 | at least 3 |
+| offset, \|mean\| + 3σ | tt, 85 °C, 0.5 V | 12.3 mV | at most 30 mV (aim 20 mV) |
+
+The goals that cost no binding margin were missed: the worst-corner supply current is 70.0 nA against 50 nA, gm over the typical supply current is 3.7 per V against 5, and the area estimate is 16400 um² against 5000 um² (and above the binding 10000 um² row, which only the layout can measure). The width fault of the offset row (one input three times wider, shift n_DT U_T ln 3) is predicted to reach 31.8 mV at mean - 3σ at tt, 85 °C, so its catch is thin, and the bias mirror output at four times its width lifts the supply to 236 nA.
+
 ## Set-up and use
 
 A fresh machine needs these commands:
 
     make        # builds every netlist, layout and LEF from source and runs signoff on each configuration
     make tables # the gm/ID tables of both kits
+    make designs # the design records, after the tables
     make test   # the test suite, after the tables
 
 `make` makes a virtual environment in `.venv` with the project's Python dependencies (numpy, scipy, klayout and pytest) on its first run. The tools ngspice, magic, netgen and klayout must be on the path, and so must `signoff`, the sign-off command that the project needs. signoff judges DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the LEF and the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
@@ -107,7 +137,8 @@ The locked specification is `signoff/vdba_sky130.limits.toml` and `signoff/vdba_
 
 | Path | Contents |
 |---|---|
-| necova/ | the generator: kits, gm/ID tables, circuit, layout, command line |
+| necova/ | the generator: kits, gm/ID tables, equations, sizing, circuit, layout, command line |
+| designs/ | committed design records, written by `necova size` |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | views/ | committed views (LEF) |
 | tests/ | pytest cases, tests/cases for inputs the project writes, tests/fixtures for files from elsewhere |
