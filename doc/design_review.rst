@@ -34,8 +34,9 @@ covered only by the sizing tool's predictions so far.
      - Every diode-connected device must keep V_GS of at least 4 U_T at the
        hot fast corner and must still fit the supply at the cold slow corner.
        Both are hard constraints of the sizing tool.
-     - Not yet written. Planned as a pytest case on the diode V_GS constraint
-       and the gm and supply_current rows at fs, 85 °C.
+     - The 4 U_T rule was replaced by its effect (DR16). ``tests/test_sizing.py``
+       compares the predicted copy error at fs, 85 °C with ngspice within 5%.
+       The gm and supply_current rows there are not measured yet.
    * - DR2
      - With the body at the source, the full threshold spread of
        pfet_01v8_lvt between sf at -40 °C and fs at 85 °C appears in V_SG.
@@ -71,7 +72,10 @@ covered only by the sizing tool's predictions so far.
        33.9 mV. The patch widens the input whose shift adds to the nominal
        systematic offset, and ``necova size`` prints the predicted faulted
        mean + 3σ with its margin on each kit.
-     - Not yet written. Planned as the offset fault on both kits.
+     - In part. ``necova size`` prints the faulted mean ± 3σ at the three
+       offset corners (mean - 3σ of 31.8 mV at tt, 85 °C, 0.5 V on SKY130,
+       from ``make designs`` at the sizing tool's commit). The fault itself is
+       not planted yet.
    * - DR5
      - With gate and body tied, the input transconductance is g_m + g_mb,
        close to I_D/U_T, while the plan computed gm = I_T/(2 n U_T) and came
@@ -100,8 +104,9 @@ covered only by the sizing tool's predictions so far.
        limit at the hot fast corner. The margin is restated as gm at vcm,
        with the replica's 3σ mismatch applied, inside the gm row at every
        corner.
-     - Not yet written. Planned as the window and vcm that ``necova size``
-       prints for each corner, and the gm row.
+     - ``necova size`` prints the window, the band and vcm at every corner
+       and checks gm at vcm and ±25 mV there. The gm row is not measured
+       yet.
    * - DR7
      - At fs and 85 °C a DTMOS pair device at 3.75 nA sits near V_SG of -10
        to -60 mV, below a V_GS sweep that starts at 0 V. Diodes sit at V_DS
@@ -276,5 +281,6 @@ covered only by the sizing tool's predictions so far.
        keep the saturation voltage of z and a 50 mVpp swing above vss at the
        vcm level, and project benches for gm, z output conductance and buffer
        gain at vcm are needed at every corner.
-     - Not yet written. The case stays open in signoff/pending under the
-       row ``vdba:sizing``.
+     - In part. ``necova size`` predicts gm with z at vcm and ±25 mV and the
+       follower slope with the swing and the 3σ offsets at every corner. The
+       benches at the vcm level are not written yet.

@@ -256,6 +256,8 @@ def evaluate(kit, design, corner, block, response, ledger, offset_corner, rows):
 
     # buffer
     figures["buffer_gain"] = response.gain(vdd / 2 - 0.01, vdd / 2 + 0.01)
+    buffer_mean = response.at("w", vcm) - vcm
+    figures.update(buffer_mean_mv=buffer_mean * 1e3, buffer_worst_mv=(abs(buffer_mean) + spread["buffer"]) * 1e3)
     ledger.add("buffer_gain", name, figures["buffer_gain"], minimum=rows["buffer_gain"].minimum)
     reach = SWING + spread["vcm"] + spread["buffer"]
     figures["buffer_gain_vcm"] = response.least_gain(vcm - reach, vcm + reach)
@@ -779,7 +781,7 @@ def size(kit, table, limits, start, folder, report=print, jobs=None):
 REPORT_COLUMNS = [
     ("corner", None, "{}"), ("gm_nav", "gm_nav", "{:.1f}"), ("gm_vcm", "gm_vcm_nav", "{:.1f}"),
     ("idd_na", "supply_na", "{:.1f}"), ("ota_3s_mv", "ota_3sigma", "{:.1f}", 1e3),
-    ("offset_mv", "offset_worst_mv", "{:.1f}"), ("buf_3s_mv", "buffer_3sigma", "{:.1f}", 1e3),
+    ("ota_mv", "offset_worst_mv", "{:.1f}"), ("buf_3s_mv", "buffer_3sigma", "{:.1f}", 1e3), ("buf_mv", "buffer_worst_mv", "{:.1f}"),
     ("bw_khz", "gm_bw_hz", "{:.1f}", 1e-3), ("buf_gain", "buffer_gain", "{:.3f}"),
     ("buf_gain_vcm", "buffer_gain_vcm", "{:.3f}"), ("buf_bw_khz", "buffer_bw_hz", "{:.1f}", 1e-3),
     ("cross_khz", "crossover_hz", "{:.2f}", 1e-3), ("follow", "follower_gain", "{:.3f}"),
@@ -827,7 +829,9 @@ def margins_rows(corners, results):
 
 
 def report(corners, ledger, results):
-    lines = ["Predicted rows at every corner", ""]
+    lines = ["Predicted rows at every corner. ota_mv and buf_mv are |mean| + 3 sigma of each offset, band is the",
+             "range of vcm at which the table-only rows hold, and z_rest the span of z in feedback with the swing",
+             "and the offsets.", ""]
     header, rows = report_rows(corners, results)
     lines += [format_table(header, rows), "", "V_DS over U_T at vcm, z at mid-rail (printed, not gated)", ""]
     header, rows = margins_rows(corners, results)

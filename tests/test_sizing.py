@@ -244,3 +244,40 @@ def test_output_below_a_file_fails_clearly(tmp_path, capsys, command):
     blocker.write_text("")
     assert main(command + ["--out", str(blocker)]) == 2
     assert "cannot write to" in capsys.readouterr().err
+
+
+# the whole block against one ngspice operating point
+
+def block_deck(kit, design, process, temperature, vdd):
+    lines = [f".subckt vdba {' '.join(port.name for port in design.circuit().ports)}"]
+    for device in design.devices():
+        lines.append(f"x{device.name} {' '.join(device.terminals)} {kit.device(device.role).model} "
+                     f"{kit.instance_parameters(device.width_um, device.length_um)}")
+    # an ideal Miller capacitor, since this deck checks operating points only
+    lines += [f"cmiller b1 w {design.miller_pf:g}p", ".ends vdba"]
+    return "\n".join([
+        f"vdba operating point at {process}, {temperature} C, {vdd} V",
+        f'.lib "{os.environ["PDK_ROOT"]}/{kit.simulation.library}" {process}', f".temp {temperature}",
+        ".options num_threads=1", *lines,
+        f"vsup vdd 0 {vdd}", "ib 0 ibias 10n", f"vz z 0 {vdd / 2}",
+        "ep p 0 vcm pd 1", "vd pd 0 0", "en n 0 vcm 0 1",
+        "xdut vdd 0 ibias p n z w vcm vdba",
+        ".control", "op", "print v(vcm) v(xdut.bp) v(xdut.tail) i(vsup)",
+        "dc vd -0.001 0.001 0.001", "let gm = -deriv(i(vz))", "print gm[1]", ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("corner", ["typ_27c_0v50", "sf_85c_0v50"])
+def test_operating_point_against_ngspice(kit, design, table, predicted, tmp_path, corner):
+    corners, _, results = predicted
+    found = [item for item in corners if item.name == corner][0]
+    text = run_ngspice(kit, block_deck(kit, design, found.process, found.temperature_c, found.vdd), tmp_path)
+    block = Block(design, Devices(table, found.process, found.temperature_c), found.vdd, lambda vsg: 0.0)
+    vcm = block.reference()[0]
+    assert vcm == pytest.approx(printed(text, "v(vcm)"), abs=0.005)
+    assert found.vdd - block.chain.vsg_bias == pytest.approx(printed(text, "v(xdut.bp)"), abs=0.003)
+    assert block.front(vcm, vcm)[0] == pytest.approx(printed(text, "v(xdut.tail)"), abs=0.005)
+    # p is vcm less vd in the deck, so dIz/dVp is the negative slope over vd
+    assert results[corner]["gm_nav"] * 1e-9 == pytest.approx(printed(text, "gm[1]"), rel=0.10)
+    # the transistor models hold no pnp, so its predicted substrate current is left out here
+    without_pnp = (results[corner]["supply_na"] - results[corner]["pnp_na"]) * 1e-9
+    assert without_pnp == pytest.approx(-printed(text, "i(vsup)"), rel=0.05)
