@@ -389,12 +389,9 @@ def characterise(kit, design, blocks, corners, folder, jobs):
     return responses
 
 
-PENDING = None
-
-
-def evaluate_one(index):
-    """One corner in a worker forked from the process that built every block."""
-    kit, design, corner, block, response, offset_corner, rows = PENDING[index]
+def evaluate_one(arguments):
+    """One corner, in a worker forked from the process that built every block."""
+    kit, design, corner, block, response, offset_corner, rows = arguments
     block.pnp_gain = buffers.pnp_gain(response)
     block.fronts = {}
     ledger = Ledger()
@@ -407,24 +404,12 @@ def predict(kit, design, table, limits, folder, jobs=None):
     and the figures by corner."""
     corners, rows = read_limits(limits)
     jobs = jobs or max(1, len(os.sched_getaffinity(0)))
-    devices = {}
-    blocks = {}
-    for corner in corners:
-        key = (corner.process, corner.temperature_c)
-        if key not in devices:
-            devices[key] = Devices(table, corner.process, corner.temperature_c)
-        blocks[corner.name] = Block(design, devices[key], corner.vdd, lambda vsg: 0.0)
+    blocks = blocks_for(design, table, corners)
     responses = characterise(kit, design, blocks, corners, folder, jobs)
 
     offset_corners = set(rows["offset"].corners)
-    jobs_list = [(kit, design, corner, blocks[corner.name], responses[corner.name], corner.name in offset_corners, rows)
-                 for corner in corners]
-    global PENDING
-    PENDING = jobs_list
-    context = multiprocessing.get_context("fork")
-    with context.Pool(processes=max(1, min(jobs, len(corners)))) as pool:
-        outcomes = pool.map(evaluate_one, range(len(jobs_list)), chunksize=1)
-    PENDING = None
+    outcomes = parallel(evaluate_one, [(kit, design, corner, blocks[corner.name], responses[corner.name],
+                                        corner.name in offset_corners, rows) for corner in corners], jobs)
     ledger = Ledger()
     results = {}
     for corner, (figures, checks) in zip(corners, outcomes):
