@@ -27,15 +27,22 @@ class Row:
     corners: tuple = ()
 
 
+def read_toml(path, what, error=None):
+    """A TOML file as a dict; a missing or garbled file raises error (SizingError by default)."""
+    error = error or SizingError
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise error(f"{what} {path} not found") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: {problem}") from None
+
+
 def read_limits(path):
     """Corners and binding rows of a locked limits file."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"limits file {path} not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
+    data = read_toml(path, "limits file")
 
     corners = []
     for index, entry in enumerate(data.get("corner", []), 1):

@@ -1,5 +1,4 @@
 import math
-import tomllib
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import numpy as np
 
 from .circuit import Capacitor, Circuit, Device, Port
 from .predict import PredictionError, bisect
+from .sizing import read_toml
 
 PORTS = (Port("vdd", "supply"), Port("vss", "ground"), Port("ibias", "input"), Port("p", "input"),
          Port("n", "input"), Port("z", "output"), Port("w", "output"), Port("vcm", "output"))
@@ -146,12 +146,7 @@ class Vdba:
 
 def read_record(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"design record {path} not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: {error}") from None
+    data = read_toml(path, "design record", DesignError)
     known = {item.name for item in fields(Vdba)}
     for group in ("sizes", "units"):
         if not isinstance(data.get(group, {}), dict):

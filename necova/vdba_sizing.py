@@ -221,8 +221,8 @@ def evaluate(kit, design, corner, block, response, ledger, offset_corner, rows):
                    bias_wells_pa=copies_well * 1e12)
     ledger.add("supply_current", name, supply * (1 + spread["bias"]) * 1e9, maximum=rows["supply_current"].maximum,
                note="3 sigma of the bias chain added")
-    figures["wells_pa"] = (copies_well + sum(block.front(vcm, vcm)[2][1:2]) + sum(block.front(vcm, vcm)[3][1:2])
-                           + response.at("z_current", vdd / 2)) * 1e12
+    _, _, side_a, side_b = block.front(vcm, vcm)
+    figures["wells_pa"] = (copies_well + side_a[1] + side_b[1] + response.at("z_current", vdd / 2)) * 1e12
 
     # the bias mirror output at four times its width
     faulted = Block(replace(design, bias_output_units=4 * design.bias_output_units), block.devices, vdd,
@@ -461,7 +461,6 @@ class Targets:
     slope: float
     shift: float          # z away from the pair's level by the OTA and buffer offsets
     step: float = 0.005
-    relative: bool = False  # gm limits as fractions of gm at the seed level
 
 
 def level_ok(block, level, targets):
@@ -493,18 +492,6 @@ def level_ok(block, level, targets):
 
 def row_window(block, targets, seed):
     """The range of pair levels around seed at which the table-only rows hold, or None."""
-    if targets.relative:
-        peaks = []
-        for level in np.arange(0.02, block.vdd - 0.02 + 1e-9, 0.025):
-            try:
-                peaks.append(block.transconductance(level, block.vdd / 2))
-            except PredictionError:
-                pass
-        if not peaks:
-            return None
-        reference = max(peaks)
-        targets = replace(targets, gm_low=targets.gm_low * reference, gm_high=targets.gm_high * reference,
-                          relative=False)
     coarse = np.arange(0.02, block.vdd - 0.02 + 1e-9, 0.025)
     good = [bool(level_ok(block, level, targets)) for level in coarse]
     runs, current = [], []
