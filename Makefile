@@ -1,6 +1,6 @@
 KITS := sky130
 TABLE_KITS := sky130 sg13g2
-DESIGN_KITS := sky130
+DESIGN_KITS := sky130 sg13g2
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 TABLE_SOURCES := necova/gmid.py necova/spice.py necova/kits/__init__.py
@@ -20,8 +20,8 @@ $(VENV)/installed: pyproject.toml
 build: $(VENV)/installed
 	$(foreach kit,$(KITS),$(PYTHON) -m necova.cli build $(kit) &&) true
 
-signoff: build
-	$(foreach kit,$(KITS),signoff run signoff/vdba_$(kit).toml &&) true
+signoff: build designs
+	$(foreach kit,$(DESIGN_KITS),signoff run signoff/vdba_$(kit).toml &&) true
 
 # gm/ID tables, one ngspice run for each process corner of a kit
 tables: $(foreach kit,$(TABLE_KITS),build/gmid/$(kit)/done)

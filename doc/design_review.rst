@@ -190,8 +190,9 @@ covered only by the sizing tool's predictions so far.
      - The tool predicts the well and pnp currents, with the pnp gain read
        from an ngspice sweep of the kit's own vertical pnp at the same
        emitter bias, and counts them in gm and supply current.
-     - The sizing report's wells_pa and pnp_pa columns. The datasheet is not
-       written yet.
+     - The sizing report's wells_pa and pnp_pa columns. On SG13G2 the
+       forward current of the buffer's wells on z at 0.8 V set the replica's
+       source copy (README, Sizing). The datasheet is not written yet.
    * - DR15
      - The buffer's tail, load and replica copy had their bodies at vdd,
        which needed a second bias diode, and the budget left out the

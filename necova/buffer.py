@@ -9,6 +9,7 @@ from .spice import NgspiceError, run_ngspice
 
 STEP = 0.001
 BUFFER_DEVICES = ("pbt", "pbz", "pbw", "nbm", "nb1", "nbw", "pbl", "prs", "pbr", "nrg")
+NODES = ("b1", "bm", "vg")
 
 
 class BufferError(ValueError):
@@ -35,6 +36,7 @@ class Response:
     supply: np.ndarray       # into vdd
     z_current: np.ndarray    # injected into z by the wells on z
     bias_current: np.ndarray  # into the bias node from the wells of the pfet copies
+    nodes: dict              # first-stage, mirror and replica gate nodes against z
     frequency: np.ndarray
     transfer: np.ndarray     # complex w/z at vcm
     crossings: tuple         # resting levels of the open-loop sweep, up and down
@@ -42,7 +44,8 @@ class Response:
     pnp_gain: np.ndarray
 
     def at(self, vector, level):
-        return float(np.interp(level, self.z, getattr(self, vector)))
+        values = self.nodes[vector] if vector in self.nodes else getattr(self, vector)
+        return float(np.interp(level, self.z, values))
 
     def gain(self, low, high):
         """Slope of w over z between two levels."""
@@ -107,7 +110,7 @@ def deck(kit, design, process, settings):
                               ("vnbo", setting.nfet_gate_v), ("vzo", setting.vcm)):
             lines.append(f"alter {source} dc={value:.6f}")
         lines += [f"dc vz 0 {setting.vdd:.6f} {STEP}",
-                  f"wrdata {label}_dc.txt v(w) i(vsup) i(vz) i(vbp)",
+                  f"wrdata {label}_dc.txt v(w) i(vsup) i(vz) i(vbp) {' '.join(f'v(xclosed.{node})' for node in NODES)}",
                   f"alter vz dc={setting.vcm:.6f}",
                   "ac dec 20 0.1 1meg",
                   "let magnitude = mag(v(w))", "let phase = ph(v(w))",
@@ -156,7 +159,7 @@ def resting_levels(sweep, output):
 
 def read(folder, setting):
     folder = Path(folder)
-    z, (w, supply, z_current, bias_current) = columns(folder / f"{setting.label}_dc.txt", 4)
+    z, (w, supply, z_current, bias_current, *nodes) = columns(folder / f"{setting.label}_dc.txt", 4 + len(NODES))
     frequency, (magnitude, phase) = columns(folder / f"{setting.label}_ac.txt", 2)
     up_x, (up_w,) = columns(folder / f"{setting.label}_up.txt", 1)
     down_x, (down_w,) = columns(folder / f"{setting.label}_down.txt", 1)
@@ -166,7 +169,8 @@ def read(folder, setting):
     crossings = tuple(sorted(set(round(level, 3) for level in
                                  resting_levels(up_x, up_w) + resting_levels(down_x, down_w))))
     transfer = magnitude * np.exp(1j * np.radians(phase))
-    return Response(z, w, -supply, z_current, bias_current, frequency, transfer, crossings, bias, gain)
+    return Response(z, w, -supply, z_current, bias_current, dict(zip(NODES, nodes)), frequency, transfer, crossings,
+                    bias, gain)
 
 
 def characterise(kit, design, process, settings, folder):

@@ -11,8 +11,8 @@ from .buffer import BufferError
 from .predict import PredictionError
 from .sizing import SizingError, write_csv
 from .spice import NgspiceError
-from .vdba import DesignError
-from .vdba_sizing import csv_rows, report, size, starting_design
+from .vdba import DesignError, read_record
+from .vdba_sizing import csv_rows, explain, predict, report, size, starting_design
 
 
 def writable(folder):
@@ -70,6 +70,13 @@ def main(argv=None):
                                                        "and report go to OUT/designs")
     sizing.add_argument("--limits", help="limits file (default signoff/vdba_KIT.limits.toml)")
     sizing.add_argument("--jobs", type=int, default=0, help="worker processes (default: every core)")
+    predicting = commands.add_parser("predict", help="predict every row of a design record at every corner, and "
+                                                     "write nothing but the ngspice runs")
+    predicting.add_argument("kit")
+    predicting.add_argument("record", help="design record, such as designs/vdba_KIT.toml")
+    predicting.add_argument("--out", default="build", help="build folder: tables are read from OUT/gmid")
+    predicting.add_argument("--limits", help="limits file (default signoff/vdba_KIT.limits.toml)")
+    predicting.add_argument("--jobs", type=int, default=0, help="worker processes (default: every core)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -77,6 +84,8 @@ def main(argv=None):
             return tables_command(arguments)
         if arguments.command == "size":
             return size_command(arguments)
+        if arguments.command == "predict":
+            return predict_command(arguments)
         folder = build(arguments.kit, arguments.out, arguments.width, arguments.length, arguments.units)
     except (KitError, CircuitError, LayoutError, TableError, NgspiceError, OutputError, SizingError, DesignError,
             PredictionError, BufferError) as error:
@@ -101,19 +110,33 @@ def tables_command(arguments):
     return 0
 
 
-def size_command(arguments):
+def sizing_inputs(arguments):
+    """Kit, limits file and tables for size and predict, each refused with its cause before any run."""
     kit = load(arguments.kit)
     if arguments.jobs < 0:
         raise SizingError(f"--jobs must be at least 1, not {arguments.jobs}")
     limits = Path(arguments.limits or f"signoff/vdba_{kit.name}.limits.toml")
     if not limits.is_file():
         raise SizingError(f"limits file {limits} not found")
+    out = Path(arguments.out)
+    if out.exists() and not out.is_dir():
+        raise OutputError(f"cannot write to {out}: it is not a folder")
+    table = Table(kit, out / "gmid")
+    for process in PROCESSES:
+        table.corner(process)
+    return kit, limits, table
+
+
+def print_failures(failures, results):
+    for check in failures:
+        print(f"necova: {explain(check, results)}", file=sys.stderr)
+
+
+def size_command(arguments):
+    kit, limits, table = sizing_inputs(arguments)
     if not kit.vdba_start:
         raise SizingError(f"{kit.name} gives no starting design for the VDBA")
     folder = writable(Path(arguments.out) / "designs")
-    table = Table(kit, Path(arguments.out) / "gmid")
-    for process in PROCESSES:
-        table.corner(process)
     start = starting_design(kit)
     record = folder / f"vdba_{kit.name}.toml"
     if record.exists():
@@ -127,14 +150,27 @@ def size_command(arguments):
     write_csv(folder / f"vdba_{kit.name}.csv", *csv_rows(corners, results))
     failures = ledger.failures()
     if failures:
-        for check in failures:
-            print(f"necova: {check.describe()}", file=sys.stderr)
+        print_failures(failures, results)
         print(f"necova: {len(failures)} constraints fail, so no design record is written", file=sys.stderr)
         return 3
     header = (f"# written by necova size {kit.name} (necova/vdba_sizing.py) from {limits} and the gm/ID tables; "
               f"regenerate, never edit")
     record.write_text(design.record(header))
     print(f"necova: wrote {record}")
+    return 0
+
+
+def predict_command(arguments):
+    kit, limits, table = sizing_inputs(arguments)
+    design = read_record(arguments.record)
+    folder = writable(Path(arguments.out) / "runs" / "predict" / kit.name)
+    corners, ledger, results = predict(kit, design, table, limits, folder, arguments.jobs or None)
+    print(report(corners, ledger, results), end="")
+    failures = ledger.failures()
+    if failures:
+        print_failures(failures, results)
+        print(f"necova: {len(failures)} constraints fail for {arguments.record}", file=sys.stderr)
+        return 3
     return 0
 
 

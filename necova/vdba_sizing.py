@@ -340,6 +340,9 @@ def evaluate(kit, design, corner, block, response, ledger, offset_corner, rows):
     ledger.add("buffer_states", name, len(response.crossings), minimum=1, maximum=1,
                note="resting levels of the open-loop sweep " + ", ".join(f"{level:.3f}" for level in response.crossings))
 
+    figures["leakage"] = nfet_leakage(block, response, vcm, ota)
+    figures["leak_worst_pct"] = max(figures["leakage"].values()) * 100
+
     # drain voltages over U_T, printed only
     thermal = block.devices.thermal
     tail_v = block.front(vcm, vcm)[0]
@@ -349,6 +352,50 @@ def evaluate(kit, design, corner, block, response, ledger, offset_corner, rows):
         "nbo": (vdd - chain.vsg_bias) / thermal, "nmb": (vdd - ota.mirror_vsg) / thermal,
         "pbd": chain.vsg_bias / thermal, "nla": ota.load_v[0] / thermal, "pmd": ota.mirror_vsg / thermal}
     return figures
+
+
+def nfet_leakage(block, response, vcm, ota):
+    """Off-current at V_GS = 0 over the branch current of every nfet, each at its own V_DS with the inputs at
+    vcm and z at mid-rail. Both come from the tables' drain currents, which already carry the leakage into
+    every predicted current."""
+    d, chain, vdd = block.design, block.chain, block.vdd
+    z = vdd / 2
+    bm, b1, vg, w = (response.at(node, z) for node in ("bm", "b1", "vg", "w"))
+    biases = {
+        "nbd": (d.bias_nfet.times(d.bias_diode_units), chain.vgs_bias, chain.vgs_bias),
+        "nbo": (d.bias_nfet.times(d.bias_output_units), chain.vgs_bias, vdd - chain.vsg_bias),
+        "nla": (d.load, ota.load_v[0], ota.load_v[0]),
+        "nlb": (d.load, ota.load_v[1], ota.load_v[1]),
+        "nza": (d.load_output, ota.load_v[0], z),
+        "nmb": (d.load_output, ota.load_v[1], vdd - ota.mirror_vsg),
+        "nrs": (d.bias_nfet.times(d.reference_sink_units), chain.vgs_bias, vcm),
+        "ncl": (d.clamp, vcm, vcm),
+        "nbm": (d.buffer_mirror, bm, bm),
+        "nb1": (d.buffer_mirror, bm, b1),
+        "nbw": (d.buffer_output, b1, w),
+        "nrg": (d.bias_nfet.times(d.replica_sink_units), chain.vgs_bias, vg),
+    }
+    found = {}
+    for name, (size, vgs, vds) in biases.items():
+        where = block.where(name)
+        branch = block.devices.current("nfet", "source", size, vgs, vds, where)
+        found[name] = block.devices.current("nfet", "source", size, 0.0, vds, where) / branch
+    return found
+
+
+def leakiest(figures):
+    """The nfet whose off-current is the largest share of its branch current, and that share."""
+    name = max(figures["leakage"], key=figures["leakage"].get)
+    return name, figures["leakage"][name]
+
+
+def explain(check, results):
+    """A failed check with the leakiest nfet at its corner, the first suspect on a leaky kit."""
+    text = check.describe()
+    if check.corner in results and "leakage" in results[check.corner]:
+        name, share = leakiest(results[check.corner])
+        text += f"; the leakiest nfet there is {name}, off-current {share * 100:.1f} % of its branch current"
+    return text
 
 
 def systematic_offset(block, level, vz=None):
@@ -722,7 +769,7 @@ def size(kit, table, limits, start, folder, report=print, jobs=None):
         "reference_copy_units": [units for units in range(design.reference_copy_units - 1,
                                                           design.reference_copy_units + 2) if units >= 1],
         "replica": neighbours(table, "pfet", design.replica, 0.5, 20, units=(1, 2, 3, 4)),
-        "clamp": neighbours(table, "nfet", design.clamp, 0.02, 4),
+        "clamp": neighbours(table, "nfet", design.clamp, 0.001, 4),
         "reference_sink_units": [units for units in (design.reference_sink_units - 1, design.reference_sink_units,
                                                      design.reference_sink_units + 1) if units >= 1],
     }
@@ -800,6 +847,17 @@ def margins_rows(corners, results):
     return header, rows
 
 
+def leakage_rows(corners, results):
+    devices = list(next(iter(results.values()))["leakage"])
+    header = ["corner"] + devices + ["worst"]
+    rows = []
+    for corner in corners:
+        shares = results[corner.name]["leakage"]
+        rows.append([corner.name] + [f"{shares[device] * 100:.2f}" for device in devices]
+                    + [leakiest(results[corner.name])[0]])
+    return header, rows
+
+
 def report(corners, ledger, results):
     lines = ["Predicted rows at every corner. ota_mv and buf_mv are |mean| + 3 sigma of each offset, band is the",
              "range of vcm at which the table-only rows hold, and z_rest the span of z in feedback with the swing",
@@ -807,6 +865,9 @@ def report(corners, ledger, results):
     header, rows = report_rows(corners, results)
     lines += [format_table(header, rows), "", "V_DS over U_T at vcm, z at mid-rail (printed, not gated)", ""]
     header, rows = margins_rows(corners, results)
+    lines += [format_table(header, rows), "",
+              "nfet off-current at V_GS = 0 over its branch current in %, at its own V_DS (printed, not gated)", ""]
+    header, rows = leakage_rows(corners, results)
     lines += [format_table(header, rows), ""]
 
     lines += ["Planted faults as predicted", ""]
@@ -831,7 +892,7 @@ def report(corners, ledger, results):
     lines += ["", f"{len(failures)} of {len(ledger.checks)} checks fail" if failures else
               f"all {len(ledger.checks)} checks pass"]
     for check in failures:
-        lines.append(f"  FAIL {check.describe()}")
+        lines.append(f"  FAIL {explain(check, results)}")
     return "\n".join(lines) + "\n"
 
 

@@ -11,7 +11,7 @@ from necova.vdba import Size
 def response(w, z=None):
     z = np.linspace(0, 0.5, len(w)) if z is None else z
     flat = np.zeros(len(z))
-    return Response(z, np.asarray(w, dtype=float), flat, flat, flat, np.array([1.0, 10.0]), np.array([1, 1]),
+    return Response(z, np.asarray(w, dtype=float), flat, flat, flat, {}, np.array([1.0, 10.0]), np.array([1, 1]),
                     (0.25,), np.array([0.1, 0.3]), np.array([0.5, 2.0]))
 
 

@@ -22,7 +22,21 @@ SIMULATION = Simulation(
     table_widths_um={"pfet": (0.15, 0.5, 1, 2, 5, 10), "nfet": (0.15, 0.5, 1, 2, 5, 10)},
     spiceinit="ihp-sg13g2/libs.tech/ngspice/.spiceinit",
     surface_potential_v=0.85,
+    pnp="{collector} {base} {emitter} pnpMPA",
+    pnp_libraries=(("ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib", "hbt_typ"),),
 )
+
+# where the sizing tool starts its search, in unit counts and (W, L, units) in um; long, narrow nfets keep
+# the leakage of sg13_lv_nmos below their nanoampere branch currents
+VDBA_START = {
+    "bias_nfet": (0.15, 80, 1), "bias_diode_units": 5, "bias_output_units": 2,
+    "bias_pfet": (1, 20, 1), "pfet_diode_units": 4,
+    "tail_units": 8, "pair": (5, 2, 2), "load": (1, 20, 1), "load_output": (1, 20, 1),
+    "mirror": (5, 40, 1), "mirror_output": (5, 40, 1),
+    "reference_copy_units": 6, "replica": (5, 10, 1), "reference_sink_units": 1, "clamp": (0.15, 80, 1),
+    "buffer_tail_units": 6, "buffer_pair": (10, 2, 2), "buffer_mirror": (1, 80, 1), "buffer_output": (0.5, 20, 1),
+    "buffer_load_units": 8, "replica_copy_units": 3, "replica_sink_units": 1, "miller_pf": 0.3,
+}
 
 KIT = Kit(
     name="sg13g2",
@@ -33,4 +47,6 @@ KIT = Kit(
     layers={},
     rules={},
     simulation=SIMULATION,
+    vdba_start=VDBA_START,
+    mim_density_ff_um2=1.5,
 )

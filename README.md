@@ -9,7 +9,7 @@ One typed object describes each cell. Frozen dataclasses in `necova/circuit.py` 
 | Cell | Kit | State |
 |---|---|---|
 | dtpair | SKY130 | drawn, DRC, LVS, extraction and LEF judged by signoff |
-| vdba | SKY130, SG13G2 | sized on SKY130 (`designs/vdba_sky130.toml`), no netlist or layout yet, every row open in signoff/pending |
+| vdba | SKY130, SG13G2 | sized on both kits (`designs/vdba_sky130.toml`, `designs/vdba_sg13g2.toml`), no netlist or layout yet, every row open in signoff/pending |
 
 ### dtpair
 
@@ -104,17 +104,26 @@ The operating point of each corner comes from the tables. The bias chain is solv
 
 The search starts from the design in the kit file and takes each choice in turn: the tail units, the nfet loads and the pair (the most corners, then the widest band of input levels at which gm and the follower slope hold with the offsets), the pfet mirror (the least systematic offset that leaves its nfet feed 4 U_T), and the reference's copy, replica, clamp and sink (the greatest margin of vcm inside its band less its 3σ). The full prediction then runs at every corner.
 
-The figures below are from `make designs` on this commit. The constraints with the least margin:
+Nothing in the tool is special to one kit. The kit file holds the starting design, the pnp device and the MIM density, and the tables carry every other difference. On SG13G2 the off-current of sg13_lv_nmos matters, because the models give a 5/1 nfet 1.28 nA at V_GS = 0, tt and 27 °C. The tables hold each device's drain current at every V_GS from -0.3 V, so the leakage is part of every predicted current, and the report prints every nfet's off-current at V_GS = 0 over its branch current, each at its own V_DS, at every corner. A failed constraint is reported with the leakiest nfet at its corner. `necova predict KIT RECORD` runs the same prediction on any design record and writes nothing but its ngspice runs.
 
-| Constraint | Corner | Predicted | Limit |
+On SG13G2 the forward current of the buffer's wells on z set the design. At 0.8 V the replica's source and the buffer tail sit within a U_T or two of vdd while z rests near 0.2 V, so both wells on z are forward-biased by about 0.55 V. With the replica's source copy at twice its sink this current reached 1.8 nA at tt, 27 °C, and its slope against z (11 to 22 nA/V) took the follower slope to 0.86 (ngspice runs of the buffer alone, 10/2 pair with two units). The record feeds the replica from three pfet units against one nfet sink unit (3 nA against 2 nA), which lowers both nodes. The clamp is the weakest nfet of the tables (0.15/80), so that the reference holds vcm inside its band at the hot corners.
+
+The figures below are from `make designs` on this commit. The constraints with the least margin on each kit:
+
+| Constraint | SKY130 | SG13G2 | Limit |
 |---|---|---|---|
-| follower slope with 3σ offsets | ff, 85 °C, 0.5 V | 0.901 | at least 0.9 |
-| supply current with the bias chain's 3σ | fs, 85 °C, 0.8 V | 74.0 nA | at most 80 nA |
-| gm with the bias chain's 3σ | sf, 85 °C, 0.5 V | 77.6 nA/V | at least 70 nA/V |
-| buffer bandwidth over the loop's crossover | tt, 85 °C, 0.8 V | 3.41 | at least 3 |
-| offset, \|mean\| + 3σ | tt, 85 °C, 0.5 V | 12.3 mV | at most 30 mV (aim 20 mV) |
+| follower slope with 3σ offsets | 0.901 (ff, 85 °C, 0.5 V) | 0.925 (fs, 85 °C, 0.5 V) | at least 0.9 |
+| buffer bandwidth over the loop's crossover | 3.41 (tt, 85 °C, 0.8 V) | 3.38 (fs, -40 °C, 0.5 V) | at least 3 |
+| gm with the bias chain's 3σ, least | 77.6 nA/V (sf, 85 °C, 0.5 V) | 109.9 nA/V (ss, 85 °C, 0.5 V) | at least 70 nA/V |
+| gm with the bias chain's 3σ, greatest | 219.4 nA/V (ff, -40 °C, 0.8 V) | 242.2 nA/V (ff, -40 °C, 0.8 V) | at most 250 nA/V |
+| supply current with the bias chain's 3σ | 74.0 nA (fs, 85 °C, 0.8 V) | 54.1 nA (ff, 85 °C, 0.8 V) | at most 80 nA |
+| offset, \|mean\| + 3σ | 12.3 mV (tt, 85 °C, 0.5 V) | 5.7 mV (tt, 27 °C, 0.8 V) | at most 30 mV (aim 20 mV) |
+| buffer gain at mid-rail | 0.999 (tt, 85 °C, 0.5 V) | 0.995 (ff, 85 °C, 0.8 V) | at least 0.9 |
+| vcm inside its band, less its 3σ | 30.2 mV (fs, 85 °C, 0.5 V) | 30.4 mV (ff, 85 °C, 0.5 V) | at least 0 |
+| headroom of the diodes | 8.2 mV over 3 U_T (pbd, sf, -40 °C, 0.5 V) | 165 mV over 3 U_T (pmd, ss, 85 °C, 0.5 V) | at least 3 U_T |
+| worst nfet off-current over its branch current (printed) | 54.5% (ncl, ss, -40 °C, 0.5 V, where the clamp is nearly idle) | 21.1% (nla, ff, 85 °C, 0.5 V) | none |
 
-The goals that cost no binding margin were missed: the worst-corner supply current is 70.0 nA against 50 nA, gm over the typical supply current is 3.7 per V against 5, and the area estimate is 16400 um² against 5000 um² (and above the binding 10000 um² row, which only the layout can measure). The width fault of the offset row (one input three times wider, shift n_DT U_T ln 3) is predicted to reach 31.8 mV at mean - 3σ at tt, 85 °C, so its catch is thin, and the bias mirror output at four times its width lifts the supply to 236 nA.
+Both kits miss the same goals that cost no binding margin: the worst-corner supply current (70.0 nA on SKY130, 51.8 nA on SG13G2, goal 50 nA), gm over the typical supply current (3.7 and 3.9 per V, goal 5) and the area estimate (16400 um² and 9800 um², goal 5000 um²; the binding row of 10000 um² can only be measured on the layout). The width fault of the offset row (one input three times wider, shift n_DT U_T ln 3) is predicted to reach mean - 3σ of 31.8 mV on SKY130 and 30.4 mV on SG13G2, both at tt, 85 °C, 0.5 V, so its catch is thin on both kits. The bias mirror output at four times its width lifts the supply to 236 nA on SKY130 and 197 nA on SG13G2.
 
 ## Set-up and use
 
