@@ -8,7 +8,7 @@ TABLE_SOURCES := necova/gmid.py necova/spice.py necova/kits/__init__.py
 SIZING_SOURCES := necova/vdba.py necova/vdba_sizing.py necova/predict.py necova/buffer.py necova/sizing.py \
 	necova/equations.py
 
-.PHONY: all build signoff tables designs test views clean
+.PHONY: all build signoff tables designs netlists test views clean
 
 all: build signoff
 
@@ -17,8 +17,15 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
 	touch $@
 
-build: $(VENV)/installed
+build: $(VENV)/installed netlists
 	$(foreach kit,$(KITS),$(PYTHON) -m necova.cli build $(kit) &&) true
+
+# VDBA netlists from the committed design records; signoff runs the benches on them
+netlists: $(foreach kit,$(DESIGN_KITS),build/$(kit)/vdba.spice)
+
+build/%/vdba.spice: designs/vdba_%.toml $(VENV)/installed necova/vdba.py necova/circuit.py necova/kits/__init__.py \
+		necova/kits/%.py
+	$(PYTHON) -m necova.cli netlist $*
 
 signoff: build designs
 	$(foreach kit,$(DESIGN_KITS),signoff run signoff/vdba_$(kit).toml &&) true

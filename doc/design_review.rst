@@ -12,9 +12,10 @@ table. The findings DR1 to DR10 of the first round and DR11 to DR24 of the
 later rounds are listed below with the fix now in the plan. A second review
 added case R2-1, which concerns the level at which z and w rest in feedback.
 The DTMOS input pair cell (dtpair) on SKY130, the gm/ID tables of both kits,
-the equation layer and the sizing tool with the SKY130 design record are
-built. The VDBA's netlist, benches and layout are not, so several findings are
-covered only by the sizing tool's predictions so far.
+the equation layer, the sizing tool with both design records, the VDBA's
+netlists and its benches are built, and signoff runs the benches on the
+schematic at every corner. The VDBA's layout is not built, so the findings on
+wells and rings are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +37,10 @@ covered only by the sizing tool's predictions so far.
        Both are hard constraints of the sizing tool.
      - The 4 U_T rule was replaced by its effect (DR16). ``tests/test_sizing.py``
        compares the predicted copy error at fs, 85 °C with ngspice within 5%.
-       The gm and supply_current rows there are not measured yet.
+       signoff measures the gm and supply_current rows there on the
+       schematic: both met on both kits. The DTMOS pfet mirror of the OTA
+       (pmd, 10/4) still sits at 1.3 U_T at fs, 85 °C on SKY130 and costs the
+       follower_gain row there (DR12).
    * - DR2
      - With the body at the source, the full threshold spread of
        pfet_01v8_lvt between sf at -40 °C and fs at 85 °C appears in V_SG.
@@ -46,9 +50,9 @@ covered only by the sizing tool's predictions so far.
      - medium
      - Every pfet of the block is a DTMOS device in its own n-well, as in the
        paper.
-     - Not yet written. Planned as the supply_current and gm rows at sf,
-       -40 °C, 0.5 V and at fs, 85 °C, 0.8 V, together with the corner
-       crossing runs.
+     - In part. signoff measures supply_current and gm at every corner on
+       the schematic, and both are met at sf, -40 °C, 0.5 V and at fs, 85 °C,
+       0.8 V on both kits. The corner crossing runs are not done.
    * - DR3
      - Both kits give mismatch per device, and a pair differs by √2 times
        that figure. A design sized for σ = 8 mV with per-device numbers taken
@@ -57,11 +61,13 @@ covered only by the sizing tool's predictions so far.
      - high
      - The equation layer stores the per-device σ and applies √2 for a pair.
        Sizing aims at a predicted \|mean\| + 3σ of at most 20 mV.
-     - In part. ``tests/test_mismatch.py`` compares the spread of 40 seeded
+     - ``tests/test_mismatch.py`` compares the spread of 40 seeded
        samples with the prediction on both kits: the DTMOS pair (5/2, two
        units a side) at -14.2% on SKY130 and -3.0% on SG13G2, the nfet
-       mirror at -5.1% and +11.5%, against a limit of 25%. The sizing target
-       of 20 mV is not written yet.
+       mirror at -5.1% and +11.5%, against a limit of 25%. ``necova size``
+       checks the predicted \|mean\| + 3σ against 20 mV at the offset
+       corners (offset_aim), and signoff measured -16.3 mV on SKY130 and
+       -7.8 mV on SG13G2 on the schematic, at tt, 85 °C, 0.5 V.
    * - DR4
      - Tripling the width of one input of the DTMOS pair shifts the mean
        offset by U_T ln 3, which is 28.4 mV at 27 °C and below the 30 mV
@@ -72,10 +78,11 @@ covered only by the sizing tool's predictions so far.
        33.9 mV. The patch widens the input whose shift adds to the nominal
        systematic offset, and ``necova size`` prints the predicted faulted
        mean + 3σ with its margin on each kit.
-     - In part. ``necova size`` prints the faulted mean ± 3σ at the three
-       offset corners (mean - 3σ of 31.8 mV at tt, 85 °C, 0.5 V on SKY130,
-       from ``make designs`` at the sizing tool's commit). The fault itself is
-       not planted yet.
+     - The offset_width [[fault]] on both kits (``tests/faults/offset_width.patch``,
+       pb at three times its units), caught by spec:offset/schematic at
+       tt, 85 °C, 0.5 V with -53.7 mV on SKY130 and -41.8 mV on SG13G2
+       (signoff runs of the netlist commit). ``necova size`` prints the
+       predicted faulted mean ± 3σ (51.3 and 39.0 mV for mean + 3σ).
    * - DR5
      - With gate and body tied, the input transconductance is g_m + g_mb,
        close to I_D/U_T, while the plan computed gm = I_T/(2 n U_T) and came
@@ -85,15 +92,16 @@ covered only by the sizing tool's predictions so far.
      - medium
      - gm is taken from dI_D/dV_G of the gate-tied tables, and the tail
        current is centred from the tables near 6.6 nA.
-     - In part. ``tests/test_tables.py`` checks on both kits that the
+     - ``tests/test_tables.py`` checks on both kits that the
        gate-tied transconductance of a DTMOS pfet exceeds the gate-only g_m
        by 1.1 to 1.6 and equals g_m + g_mb within 2%. At the test's point
        (W/L = 5/2, V_SG = 0.15 V, tt, 27 °C) the tables built with this
        check gave 1.33 on SKY130 and 1.23 on SG13G2. ``tests/test_equations.py``
        compares the equation layer's DTMOS g_m/I_D with the gate-tied ngspice
        derivative (+1.2% on SKY130, +0.0% on SG13G2), where the body-at-source
-       slope misses by 23.5% and 17.3%. The gm_prediction row is not written
-       yet.
+       slope misses by 23.5% and 17.3%. The stretch row gm_prediction
+       compares the record's gm with the gm bench at every corner: at most
+       6.3% on SKY130 and 8.3% on SG13G2 on the schematic.
    * - DR6
      - At -40 °C and 0.5 V the input window is 60 mV wide in fs and 80 mV in
        sf, while a margin of 2 U_T on each side needs 80.4 mV. The width is
@@ -129,10 +137,12 @@ covered only by the sizing tool's predictions so far.
        current from the kit's diode law together with its effect on gm and
        offset, and benches drive p and n from a voltage-controlled copy of
        vcm.
-     - In part. ``tests/test_junction.py`` compares the junction current of
-       a 5/4 DTMOS pfet at 0.19 V and 85 °C with ngspice, -0.7% in sf on
-       SKY130 and 0.0% in fs on SG13G2. Its effect on gm and offset enters
-       with the sizing tool, which is not written yet.
+     - ``tests/test_junction.py`` compares the junction current of a 5/4
+       DTMOS pfet at 0.19 V and 85 °C with ngspice, -0.7% in sf on SKY130
+       and 0.0% in fs on SG13G2, and ``tests/test_netlist.py`` compares the
+       pair's gate current in the VDBA netlist at sf, 85 °C on SKY130 with
+       the junction law (4.12 against 4.27 pA per unit, -3.5%). Every bench
+       drives p and n from a voltage-controlled copy of V(vcm).
    * - DR9
      - The SG13G2 deck applies NW.b1 (1.8 um) only between wells of
        different nets and NW.b (0.62 um) between wells of the same net.
@@ -169,9 +179,13 @@ covered only by the sizing tool's predictions so far.
      - high
      - The buffer pair and mirror are sized for matching, and every
        follower and gm prediction moves z by the 3σ sum of both offsets.
-     - The sizing report's follower slope with the offsets in all four
-       signs. The rows follower_gain and follower_gain_mc are not written
-       yet.
+     - The own rows follower_gain (every corner) and follower_gain_mc (40
+       samples at the offset corners). On the schematic SG13G2 meets both
+       (0.9226 and 0.9100); SKY130 meets follower_gain_mc (0.9099) and misses
+       follower_gain at four hot corners, 0.737 at fs, 85 °C, 0.8 V, where
+       the systematic offset of the DTMOS pfet mirror and the wells on z set
+       the pair 44 mV apart. The sizing tool predicted 0.967 there
+       (``tests/test_bench_agreement.py``, listed in ``tests/misses``).
    * - DR13
      - With 1 pF on z the follower's loop crosses over near 20 kHz while the
        buffer closes near 3.7 kHz, and the block peaks by 13 to 16 dB.
@@ -180,8 +194,9 @@ covered only by the sizing tool's predictions so far.
        bandwidth must be at least three times gm/(2π × 10 pF), and the
        peaking is held at 1 dB.
      - ``necova size`` checks the buffer bandwidth against the crossover and
-       the predicted peaking at every corner. The row follower_peaking is
-       not written yet.
+       the predicted peaking at every corner, and the own row
+       follower_peaking measures it: at most 0.021 dB on SKY130 and 0 dB on
+       SG13G2 on the schematic.
    * - DR14
      - The buffer's z well and the DTMOS wells pass forward current, and
        the kit's vertical pnp turns it into substrate current that no
@@ -261,8 +276,9 @@ covered only by the sizing tool's predictions so far.
      - The replica's well is on z, and a topology with a second resting
        state is refused.
      - The buffer_states check of ``necova size``, from an open-loop sweep
-       of the w-side well up and down at every corner. The row
-       follower_startup is not written yet.
+       of the w-side well up and down at every corner, and the own row
+       follower_startup, started from w at vdd and z at vss: at most
+       0.0009 mV from rest after 20 ms on SKY130 and 0.024 mV on SG13G2.
    * - DR24
      - DTMOS copies forward-bias their wells into the bias node, which cuts
        gm by 3 to 9%.
@@ -282,6 +298,9 @@ covered only by the sizing tool's predictions so far.
        keep the saturation voltage of z and a 50 mVpp swing above vss at the
        vcm level, and project benches for gm, z output conductance and buffer
        gain at vcm are needed at every corner.
-     - In part. ``necova size`` predicts gm with z at vcm and ±25 mV and the
-       follower slope with the swing and the 3σ offsets at every corner. The
-       benches at the vcm level are not written yet.
+     - ``necova size`` predicts gm with z at vcm and ±25 mV and the
+       follower slope with the swing and the 3σ offsets at every corner, and
+       the benches gm_vcm, buffer_vcm and follower measure gm_at_vcm,
+       buffer_gain_at_vcm, z_gain_at_vcm and follower_gain at every corner.
+       gm_at_vcm and buffer_gain_at_vcm are met on both kits; the least
+       z_gain_at_vcm is 10.2 on SKY130 (fs, 85 °C, 0.5 V).

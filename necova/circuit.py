@@ -116,7 +116,11 @@ class Circuit:
         for device in self.devices:
             model = kit.device(device.role).model
             parameters = kit.instance_parameters(device.width_um, device.length_um)
-            lines.append(f"x{device.name} {' '.join(device.terminals)} {model} {parameters} nf=1")
+            words = f"{parameters} {kit.instance_words}".strip()
+            lines.append(f"x{device.name} {' '.join(device.terminals)} {model} {words}")
+        for capacitor in self.capacitors:
+            lines.append(f"x{capacitor.name} {capacitor.plus} {capacitor.minus} {kit.mim_model} "
+                         f"{kit.mim_parameters(capacitor.value_pf)}")
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 

@@ -70,6 +70,10 @@ def main(argv=None):
                                                        "and report go to OUT/designs")
     sizing.add_argument("--limits", help="limits file (default signoff/vdba_KIT.limits.toml)")
     sizing.add_argument("--jobs", type=int, default=0, help="worker processes (default: every core)")
+    netlisting = commands.add_parser("netlist", help="write the VDBA netlist of a kit from its design record")
+    netlisting.add_argument("kit")
+    netlisting.add_argument("--record", help="design record (default designs/vdba_KIT.toml)")
+    netlisting.add_argument("--out", default="build", help="the netlist goes to OUT/KIT/vdba.spice")
     predicting = commands.add_parser("predict", help="predict every row of a design record at every corner, and "
                                                      "write nothing but the ngspice runs")
     predicting.add_argument("kit")
@@ -86,6 +90,8 @@ def main(argv=None):
             return size_command(arguments)
         if arguments.command == "predict":
             return predict_command(arguments)
+        if arguments.command == "netlist":
+            return netlist_command(arguments)
         folder = build(arguments.kit, arguments.out, arguments.width, arguments.length, arguments.units)
     except (KitError, CircuitError, LayoutError, TableError, NgspiceError, OutputError, SizingError, DesignError,
             PredictionError, BufferError) as error:
@@ -157,6 +163,18 @@ def size_command(arguments):
               f"regenerate, never edit")
     record.write_text(design.record(header))
     print(f"necova: wrote {record}")
+    return 0
+
+
+def netlist_command(arguments):
+    kit = load(arguments.kit)
+    record = Path(arguments.record or f"designs/vdba_{kit.name}.toml")
+    if not record.is_file():
+        raise DesignError(f"design record {record} not found; run 'necova size {kit.name}' and 'make views'")
+    text = read_record(record).netlist(kit, record)
+    path = writable(Path(arguments.out) / kit.name) / "vdba.spice"
+    path.write_text(text)
+    print(f"necova: wrote {path}")
     return 0
 
 

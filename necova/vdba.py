@@ -124,7 +124,12 @@ class Vdba:
         return tuple(found)
 
     def circuit(self, name="vdba"):
+        # the top plate on b1, so the bottom plate's substrate capacitance hangs on the driven output
         return Circuit(name, PORTS, self.devices(), (Capacitor("cm", self.miller_pf, "b1", "w"),))
+
+    def netlist(self, kit, source):
+        return (f"* vdba, written by necova netlist {kit.name} (necova/vdba.py) from {source}; regenerate, never "
+                f"edit\n" + self.circuit().spice(kit))
 
     # record
 

@@ -876,7 +876,8 @@ def report(corners, ledger, results):
         if "fault_low_mv" in figures:
             lines.append(f"  one input pfet at three times its width, {corner.name}: mean - 3 sigma "
                          f"{figures['fault_low_mv']:.1f} mV, mean + 3 sigma {figures['fault_high_mv']:.1f} mV, "
-                         f"margin past 30 mV {figures['fault_low_mv'] - 30:.1f} mV")
+                         f"margin past 30 mV {figures['fault_high_mv'] - 30:.1f} mV (the row fails when mean + 3 sigma "
+                         f"passes it)")
     worst = max(corners, key=lambda corner: results[corner.name]["supply_fault_na"])
     lines.append(f"  bias mirror output at four times its width: {results[worst.name]['supply_fault_na']:.1f} nA "
                  f"at {worst.name}, margin past 80 nA {results[worst.name]['supply_fault_na'] - 80:.1f} nA")

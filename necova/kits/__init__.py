@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 from importlib import import_module
 
@@ -65,6 +66,10 @@ class Kit:
     simulation: Simulation = None
     vdba_start: dict = field(default_factory=dict)
     mim_density_ff_um2: float = 2.0
+    mim_perimeter_ff_um: float = 0.0
+    mim_model: str = ""        # plates in the order top, bottom
+    mim_min_side_um: float = 2.0
+    instance_words: str = ""   # written after W and L on every transistor instance
 
     def rule(self, name):
         try:
@@ -95,6 +100,20 @@ class Kit:
             perimeter = 2 * (width_um + side) * scale
             words += [f"as={area:.6g}", f"ad={area:.6g}", f"ps={perimeter:.6g}", f"pd={perimeter:.6g}"]
         return " ".join(words)
+
+    def mim_parameters(self, value_pf):
+        """W and L of a square MIM capacitor of value_pf, on the kit's grid."""
+        if not self.mim_model:
+            raise KitError(f"{self.name} names no MIM capacitor")
+        density, perimeter = self.mim_density_ff_um2, self.mim_perimeter_ff_um
+        side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * density * value_pf * 1e3)) / (2 * density)
+        grid = 2 * self.grid_nm / 1000
+        side = round(side / grid) * grid
+        if side < self.mim_min_side_um:
+            raise KitError(f"{self.name}: {value_pf:g} pF needs a side of {side:g} um, below the "
+                           f"{self.mim_min_side_um:g} um that {self.mim_model} allows")
+        scale = 1e-6 / self.length_scale
+        return f"w={side * scale:.6g} l={side * scale:.6g}"
 
 
 KITS = {"sky130": "sky130", "sg13g2": "sg13g2"}

@@ -49,4 +49,7 @@ KIT = Kit(
     simulation=SIMULATION,
     vdba_start=VDBA_START,
     mim_density_ff_um2=1.5,
+    mim_perimeter_ff_um=0.04,
+    mim_model="cap_cmim",
+    mim_min_side_um=1.14,
 )

@@ -119,4 +119,7 @@ KIT = Kit(
     metals=("li1", "met1", "met2"),
     simulation=SIMULATION,
     vdba_start=VDBA_START,
+    mim_perimeter_ff_um=0.15,
+    mim_model="sky130_fd_pr__cap_mim_m3_1",
+    instance_words="nf=1",
 )

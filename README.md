@@ -9,7 +9,7 @@ One typed object describes each cell. Frozen dataclasses in `necova/circuit.py` 
 | Cell | Kit | State |
 |---|---|---|
 | dtpair | SKY130 | drawn, DRC, LVS, extraction and LEF judged by signoff |
-| vdba | SKY130, SG13G2 | sized on both kits (`designs/vdba_sky130.toml`, `designs/vdba_sg13g2.toml`), no netlist or layout yet, every row open in signoff/pending |
+| vdba | SKY130, SG13G2 | sized on both kits (`designs/vdba_sky130.toml`, `designs/vdba_sg13g2.toml`), netlists and benches judged by signoff on the schematic at every corner, no layout yet |
 
 ### dtpair
 
@@ -29,7 +29,7 @@ Ports p, n, tail, da, db and vdd are labelled on metal 2 buses, vss on the metal
 
 ### VDBA operating point in feedback
 
-In a VDBA filter w is fed back to an input (n) while p is held at vcm, so z and w rest at vcm and not at mid-rail. On SKY130 in sf at -40 °C and 0.5 V the band of vcm in which the rows hold is only 0.095 to 0.150 V (the sizing report of this commit), while the z output needs a few U_T above vss. The sizing tool therefore predicts gm with z at vcm and ±25 mV, and the follower slope in the block's own feedback connection with the 3σ offsets, at every corner. The project's own benches that measure the same at the vcm level are not written yet.
+In a VDBA filter w is fed back to an input (n) while p is held at vcm, so z and w rest at vcm and not at mid-rail. On SKY130 in sf at -40 °C and 0.5 V the band of vcm in which the rows hold is only 0.095 to 0.150 V (the sizing report of this commit), while the z output needs a few U_T above vss. The sizing tool therefore predicts gm with z at vcm and ±25 mV, and the follower slope in the block's own feedback connection with the 3σ offsets, at every corner, and the benches gm_vcm, buffer_vcm, follower and startup measure the same at the vcm level (see Netlists and benches).
 
 ## gm/ID tables
 
@@ -123,7 +123,66 @@ The figures below are from `make designs` on this commit. The constraints with t
 | headroom of the diodes | 8.2 mV over 3 U_T (pbd, sf, -40 °C, 0.5 V) | 165 mV over 3 U_T (pmd, ss, 85 °C, 0.5 V) | at least 3 U_T |
 | worst nfet off-current over its branch current (printed) | 54.5% (ncl, ss, -40 °C, 0.5 V, where the clamp is nearly idle) | 21.1% (nla, ff, 85 °C, 0.5 V) | none |
 
-Both kits miss the same goals that cost no binding margin: the worst-corner supply current (70.0 nA on SKY130, 51.8 nA on SG13G2, goal 50 nA), gm over the typical supply current (3.7 and 3.9 per V, goal 5) and the area estimate (16400 um² and 9800 um², goal 5000 um²; the binding row of 10000 um² can only be measured on the layout). The width fault of the offset row (one input three times wider, shift n_DT U_T ln 3) is predicted to reach mean - 3σ of 31.8 mV on SKY130 and 30.4 mV on SG13G2, both at tt, 85 °C, 0.5 V, so its catch is thin on both kits. The bias mirror output at four times its width lifts the supply to 236 nA on SKY130 and 197 nA on SG13G2.
+Both kits miss the same goals that cost no binding margin: the worst-corner supply current (70.0 nA on SKY130, 51.8 nA on SG13G2, goal 50 nA), gm over the typical supply current (3.7 and 3.9 per V, goal 5) and the area estimate (16400 um² and 9800 um², goal 5000 um²; the binding row of 10000 um² can only be measured on the layout). The width fault of the offset row (one input three times wider, shift n_DT U_T ln 3) is predicted to reach mean + 3σ of 51.3 mV on SKY130 and 39.0 mV on SG13G2, both at tt, 85 °C, 0.5 V. signoff's 3sigma statistic fails the row when either mean - 3σ or mean + 3σ lies outside ±30 mV, so the catch is by 21.3 and 9.0 mV. The bias mirror output at four times its width lifts the supply to 236 nA on SKY130 and 197 nA on SG13G2. Both faults are planted and measured by signoff (see Netlists and benches).
+
+## Netlists and benches
+
+`necova netlist KIT` (part of `make build`) writes `build/KIT/vdba.spice` from the committed record `designs/vdba_KIT.toml`, with the same device list as the sizing tool. On SKY130 every transistor carries as, ad, ps and pd for 0.29 um of diffusion beside the gate, because the kit's models default them to zero and the DTMOS source-to-well diode would vanish. SG13G2 instances take W and L in metres. The Miller capacitor is the kit's MIM device, a square `sky130_fd_pr__cap_mim_m3_1` or `cap_cmim` sized from the kit's area and perimeter capacitance, with its top plate on the first-stage node b1. On SKY130 two AC runs of the model give 2.0 fF/um² and 0.15 fF/um of edge, and the 0.4 pF of the record is drawn 13.99 um square (`tests/test_netlist.py` measures it within 1%). No subcircuit of the project carries m=; repeated units are repeated instances.
+
+The benches under `benches/` are plain ngspice decks. signoff supplies the models, the corner and the cells, and reads each printed figure as BENCH.NAME. Every bench forces 10 nA into ibias and drives the inputs from a voltage-controlled copy of V(vcm), so no bench loads the vcm pin.
+
+| Bench | Figures | Connection |
+|---|---|---|
+| supply | idd_na | inputs at vcm, z at mid-rail |
+| gm | gm_nav, range_mv, gm_bw_hz, gm_pred_error_pct | differential input around vcm, z held at mid-rail by 1e12 H for DC and loaded by 1 pF; gm_bw_hz is the first fall of the current into 1 pF through 3 dB below gm_nav after its peak; the post script `benches/gm_prediction.py` compares gm_nav with the record's csv at the same corner |
+| buffer | gain | dVw/dVz at mid-rail |
+| offset | offset_mv | Vp - Vn at which the z current is zero, n at vcm, z at mid-rail |
+| psrr | psrr_db | gm over the z current per volt of vdd ripple at 10 Hz |
+| noise | noise_uvrms | input-referred noise from 1 Hz to 10 kHz |
+| gm_vcm | gm_nav, z_gain | gm and gm over dIz/dVz with z held at V(vcm) - 25, 0 and +25 mV |
+| buffer_vcm | gain | least dVw/dVz over V(vcm) ± 25 mV |
+| follower | gain, peaking_db | w joined to n, 10 pF on z, least dVw/dVp over 5 mV windows of p = V(vcm) ± 25 mV, and the AC peak over its DC value |
+| startup | settle_mv | the same connection started from w at vdd and z at vss, distance of w from its rest after 20 ms |
+
+`signoff/vdba_KIT.toml` runs every bench at the 22 corners, and the offset and follower_gain_mc rows over 40 fixed-seed mismatch samples at the three offset corners. It also holds the plan's own rows: gm_at_vcm (70 to 250 nA/V), buffer_gain_at_vcm (at least 0.9), z_gain_at_vcm (stretch), follower_gain (at least 0.9), follower_gain_mc (at least 0.9 in every sample), follower_peaking (at most 1 dB) and follower_startup (at most 10 mV). The vdba cell has no layout yet (`layout = ""`), so signoff holds the schematic to every row in the item ROW/schematic, which gates CI, while the item ROW after extraction stays listed in signoff/pending. With no layout, drc, lvs, pex and lef of vdba have nothing to judge, and the pending rows of those checks are gone. The area row keeps the layout listed.
+
+The spec tables of the schematic, from `signoff run signoff/vdba_sky130.toml` and `signoff run signoff/vdba_sg13g2.toml` on this commit (worst corner and figure of each row):
+
+| Row | Limit | SKY130 | SG13G2 |
+|---|---|---|---|
+| supply_current | at most 80 nA | 69.9 nA (fs, 85 °C, 0.8 V) | 50.7 nA (ff, 85 °C, 0.8 V) |
+| gm | 70 to 250 nA/V | 83.0 (sf, 85 °C, 0.5 V) to 204.4 | 108.8 to 224.7 (ff, -40 °C, 0.8 V) |
+| gm_bandwidth | at least 1 kHz | missed: no pass band at fs, 85 °C, 0.5 V, sf, 85 °C, 0.5 V and sf, -40 °C, 0.5 V; 3.5 kHz least elsewhere (sf, 85 °C, 0.8 V) | 29.96 kHz (ss, 85 °C, 0.5 V) |
+| buffer_gain | at least 0.9 | 0.9991 (tt, 85 °C, 0.5 V) | 0.9951 (ff, 85 °C, 0.8 V) |
+| offset | mean ± 3σ within ±30 mV | -16.3 mV (tt, 85 °C, 0.5 V) | -7.8 mV (tt, 85 °C, 0.5 V) |
+| area | at most 10000 um² | no layout | no layout |
+| gm_at_vcm | 70 to 250 nA/V | 82.6 (sf, 85 °C, 0.5 V) to 204.3 | 108.1 to 217.8 (ff, -40 °C, 0.8 V) |
+| buffer_gain_at_vcm | at least 0.9 | 0.9989 (tt, 27 °C, 0.8 V) | 0.9888 (ff, 85 °C, 0.5 V) |
+| follower_gain | at least 0.9 | missed: 0.737 (fs, 85 °C, 0.8 V), also 0.751, 0.840 and 0.888 at fs, 85 °C, 0.5 V and ff, 85 °C at both supplies | 0.9226 (tt, 27 °C, 0.8 V) |
+| follower_gain_mc | at least 0.9, every sample | 0.9099 (tt, 85 °C, 0.5 V, sample 7) | 0.9100 (tt, 27 °C, 0.8 V, sample 15) |
+| follower_peaking | at most 1 dB | 0.021 dB (tt, 27 °C, 0.8 V) | 0 dB |
+| follower_startup | at most 10 mV | 0.0009 mV (fs, -40 °C, 0.5 V) | 0.024 mV (ss, 85 °C, 0.8 V) |
+| input_range (stretch) | at least 80 mV | missed: 34 mV (ss, -40 °C, 0.8 V) | missed: 26 mV (tt, -40 °C, 0.8 V) |
+| psrr (stretch) | none | 17.5 to 40.1 dB | 23.6 to 42.5 dB |
+| noise (stretch) | none | 76.4 to 150.6 uV rms | 62.4 to 118.3 uV rms |
+| gm_prediction (stretch) | at most 20% | 6.3% (sf, 85 °C, 0.8 V) | 8.3% (ff, 85 °C, 0.8 V) |
+| z_gain_at_vcm (stretch) | none | 10.2 (fs, 85 °C, 0.5 V) to 96.1 | 12.5 to 105.2 |
+
+Every row of SG13G2 is met on the schematic. SKY130 misses two rows at hot or low-supply corners, both on the schematic and both mispredicted by the sizing tool, which had predicted a follower slope of at least 0.901 with the 3σ offsets and a gm bandwidth of at least 18 kHz:
+
+- follower_gain. At fs, 85 °C, 0.8 V the DTMOS pfet mirror (pmd, 10/4) settles at V_SG = 39 mV, 1.3 U_T, so its output pmz carries 1.47 times its diode's current (12.2 nA against 8.3 nA), and the forward-biased wells of the buffer's pbz and pbr on z inject 2.7 nA more into z. In feedback the pair then rests 44 mV apart, where its gm is lower, and the slope falls to 0.737 (ngspice runs of the signoff decks at that corner). The tool took gm at balanced inputs and left the wells' DC current out of the rest point.
+- gm_bandwidth. The buffer's input on z (the wells of pbz and pbr, about 0.9 pF at 10 kHz in the tool's AC run of the buffer) takes part of the AC current, so the current into the 1 pF peaks at 0.67 to 0.68 of gm at three corners, and the figure has no pass band there. The tool left the buffer's input admittance out.
+
+The tests in `tests/test_bench_agreement.py` compare both predictions with ngspice at those corners. They fail and are listed in `tests/misses`. The branch `sizing-model-followers` holds a model that solves the follower's rest with the wells' current and the pair's real operating point, and that adds the buffer's input admittance to z. With it the tool predicts 0.652 at fs, 85 °C, 0.8 V with the 3σ offsets (0.736 simulated without mismatch), 7.1 kHz at tt, 27 °C (6.9 kHz simulated) and no pass band at both sf corners at 0.5 V. It is not on main because the committed SKY130 record fails it, and `necova size` writes no record that breaks a constraint. A narrower pfet mirror (2/8) lifted the predicted slope only to 0.766 and broke the diode headroom at sf, -40 °C, 0.5 V, and a half-size replica made the buffer's input admittance resonate (the current into 1 pF rose to 2.4 times gm).
+
+The planted faults, each a patch under `tests/faults/` that signoff applies to a copy of the project before it writes the netlist again:
+
+| Fault | Fails | SKY130 | SG13G2 |
+|---|---|---|---|
+| the input pfet on n (pb, whose shift adds to the negative nominal offset on both kits) at three times its width, as three times its units | spec:offset/schematic | -53.7 mV (tt, 85 °C, 0.5 V) | -41.8 mV (tt, 85 °C, 0.5 V) |
+| the bias mirror output (nbo) at four times its width | spec:supply_current/schematic | 211.4 nA (fs, 85 °C, 0.8 V) | 185.3 nA (ff, 85 °C, 0.8 V) |
+
+The DTMOS pair's gate current in the netlist at sf, 85 °C on SKY130 is 4.12 pA per unit against 4.27 pA from the junction law of the equation layer (-3.5%, `tests/test_netlist.py`). The post script's gm error at tt, 27 °C, 0.5 V is checked by hand against the csv's predicted gm and the bench's printed gm_nav (`tests/test_gm_prediction.py`).
 
 ## Set-up and use
 
@@ -148,8 +207,9 @@ The locked specification is `signoff/vdba_sky130.limits.toml` and `signoff/vdba_
 |---|---|
 | necova/ | the generator: kits, gm/ID tables, equations, sizing, circuit, layout, command line |
 | designs/ | committed design records, written by `necova size` |
+| benches/ | the ngspice benches that signoff runs, and the gm bench's post script |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | views/ | committed views (LEF) |
-| tests/ | pytest cases, tests/cases for inputs the project writes, tests/fixtures for files from elsewhere |
+| tests/ | pytest cases, tests/cases for inputs the project writes, tests/fixtures for files from elsewhere, tests/faults for the planted faults |
 | doc/ | design review table |
 | .ci/run | the CI script |
