@@ -23,10 +23,21 @@ class Dtpair:
     def __post_init__(self):
         if not isinstance(self.units, int) or self.units < 1:
             raise LayoutError(f"units must be a whole number of at least 1 for each side, not {self.units!r}")
+        # in one row the A positions can only sum to the B positions when the count on each side is even
+        if self.units % 2:
+            raise LayoutError(f"a row of {2 * self.units} units has no common-centroid order; give an even number "
+                              f"of units for each side, not {self.units}")
 
     @property
     def order(self):
-        return "ABBA" * (self.units // 2) + "AB" * (self.units % 2)
+        return "ABBA" * (self.units // 2)
+
+    def centroids(self):
+        """Mean position of the A units and of the B units, in unit pitches from the first unit."""
+        places = {"A": [], "B": []}
+        for index, side in enumerate(self.order):
+            places[side].append(index)
+        return tuple(sum(found) / len(found) for found in (places["A"], places["B"]))
 
     def devices(self):
         found, count = [], {"a": 0, "b": 0}

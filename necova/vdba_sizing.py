@@ -726,7 +726,7 @@ def size(kit, table, limits, start, folder, report=print, jobs=None):
     choices = {
         "load": [option for option in neighbours(table, "nfet", design.load, 4, 25, units=(1, 2, 3))
                  if option.length_um >= 0.5],
-        "pair": [option for option in options(table, "pfet", 8, 100, units=(1, 2, 4, 8))
+        "pair": [option for option in options(table, "pfet", 8, 100, units=(2, 4, 8))
                  if abs(option.width_um * option.length_um * option.units / pair_area - 1) < 0.01
                  and 0.5 <= option.width_um * option.units / option.length_um
                  / (design.pair.width_um * design.pair.units / design.pair.length_um) <= 2],

@@ -106,10 +106,40 @@ def test_unit_count_must_be_whole(units):
         Dtpair(units=units)
 
 
-def test_unit_counts_keep_centroid():
-    assert Dtpair(units=1).order == "AB"
-    assert Dtpair(units=4).order == "ABBAABBA"
-    assert len(Dtpair(units=3).circuit().devices) == 8
+@pytest.mark.parametrize("units", [2, 4, 6, 8])
+def test_unit_counts_keep_centroid(units):
+    pair = Dtpair(units=units)
+    assert pair.order.count("A") == pair.order.count("B") == units
+    centre_a, centre_b = pair.centroids()
+    assert centre_a == centre_b == (2 * units - 1) / 2
+    assert len(pair.circuit().devices) == 2 * units + 2
+
+
+@pytest.mark.parametrize("units", [1, 3, 5])
+def test_odd_unit_counts_are_refused(units):
+    with pytest.raises(LayoutError, match="no common-centroid order"):
+        Dtpair(units=units)
+
+
+def test_odd_unit_count_writes_nothing(tmp_path, capsys):
+    assert main(["build", "sky130", "--out", str(tmp_path), "--units", "3"]) == 2
+    assert "no common-centroid order" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_centroid_check_sees_an_offset_row():
+    # AB and ABBAAB, the orders that odd counts used to get, are off centre by one pitch and by one third
+    class Skewed(Dtpair):
+        def __post_init__(self):
+            pass
+
+        @property
+        def order(self):
+            return {1: "AB", 3: "ABBAAB"}[self.units]
+
+    assert Skewed(units=1).centroids() == (0.0, 1.0)
+    centre_a, centre_b = Skewed(units=3).centroids()
+    assert centre_b - centre_a == pytest.approx(1 / 3)
 
 
 def test_kit_lookups_name_what_is_missing():

@@ -13,7 +13,7 @@ One typed object describes each cell. Frozen dataclasses in `necova/circuit.py` 
 
 ### dtpair
 
-The DTMOS input pair of the VDBA. Four pfet_01v8_lvt units stand in ABBA order with a dummy at each end. Every unit sits in its own n-well, whose n-tap is wired to the unit's gate, so the body of each device is its gate net. The dummies tie gate, source, drain and well to vdd. A closed p+ substrate ring on vss surrounds the row. The unit is W = 5 um, L = 2 um by default, and the generator takes any W, L and unit count that the kit allows (`necova build sky130 --width 5 --length 2 --units 2`, with units counted on each side).
+The DTMOS input pair of the VDBA. Four pfet_01v8_lvt units stand in ABBA order with a dummy at each end. Every unit sits in its own n-well, whose n-tap is wired to the unit's gate, so the body of each device is its gate net. The dummies tie gate, source, drain and well to vdd. A closed p+ substrate ring on vss surrounds the row. The unit is W = 5 um, L = 2 um by default, and the generator takes any W and L that the kit allows and any even unit count (`necova build sky130 --width 5 --length 2 --units 2`, with units counted on each side). One row of units has a common-centroid order only for an even count on each side, so an odd count is refused, and the sizing tool chooses the pair from 2, 4 or 8 units a side.
 
 | Port | Function |
 |---|---|
