@@ -19,6 +19,7 @@ $(VENV)/installed: pyproject.toml
 
 build: $(VENV)/installed netlists
 	$(foreach kit,$(KITS),$(PYTHON) -m necova.cli build $(kit) &&) true
+	$(foreach kit,$(KITS),$(PYTHON) -m necova.cli check wells $(kit) &&) true
 
 # VDBA netlists from the committed design records; signoff runs the benches on them
 netlists: $(foreach kit,$(DESIGN_KITS),build/$(kit)/vdba.spice)
@@ -49,7 +50,7 @@ test: $(VENV)/installed tables
 
 # committed abstracts, compared with the built ones by signoff's rebuilt check
 views: build designs
-	$(foreach kit,$(KITS),cp build/$(kit)/dtpair.lef views/$(kit)/dtpair.lef &&) true
+	$(foreach kit,$(KITS),cp build/$(kit)/dtpair.lef build/$(kit)/vdba.lef views/$(kit)/ &&) true
 	$(foreach kit,$(DESIGN_KITS),cp build/designs/vdba_$(kit).toml designs/vdba_$(kit).toml &&) true
 
 clean:

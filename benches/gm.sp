@@ -15,9 +15,9 @@ bp p 0 v = v(vcm) + v(d) / 2
 bn n 0 v = v(vcm) - v(d) / 2
 
 .control
-dc vd -0.2 0.2 0.001
+dc vd -0.2 0.2 0.002
 let g = deriv(i(vz))
-let middle = 200
+let middle = 100
 let gm_nav = g[middle] * 1e9
 print gm_nav
 set gm_value = "$&gm_nav"
@@ -41,13 +41,13 @@ end
 if g[middle] < floor
   let range_mv = 0
 else
-  let range_mv = (high - low) * 1
+  let range_mv = (high - low) * 2
 end
 print range_mv
 
 * the first fall of the current into 1 pF through 3 dB below gm after its peak; where the current never comes
 * within 3 dB of gm there is no pass band and no gm_bw_hz is printed (the configuration's may_fail)
-ac dec 50 0.01 1meg
+ac dec 20 0.01 1meg
 let level = mag(i(vcz)) / ($gm_value * 1e-9)
 let hz = real(frequency)
 let line = 0.70711

@@ -10,7 +10,7 @@ bp p 0 v = v(vcm) + v(d)
 en n 0 vcm 0 1
 
 .control
-dc vd -0.15 0.15 0.0005
+dc vd -0.15 0.15 0.0025
 meas dc crossing when i(vz) = 0 cross = 1
 let offset_mv = crossing * 1e3
 print offset_mv

@@ -14,8 +14,8 @@ added case R2-1, which concerns the level at which z and w rest in feedback.
 The DTMOS input pair cell (dtpair) on SKY130, the gm/ID tables of both kits,
 the equation layer, the sizing tool with both design records, the VDBA's
 netlists and its benches are built, and signoff runs the benches on the
-schematic at every corner. The VDBA's layout is not built, so the findings on
-wells and rings are not covered yet.
+schematic at every corner. On SKY130 the whole VDBA is laid out and every bench
+runs after extraction. SG13G2 has no layout yet.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +152,10 @@ wells and rings are not covered yet.
      - The spacing fault moves an A well toward its B neighbour (nets p and
        n), to 1.2 um on SG13G2 and 1.0 um on SKY130, and names the rule it
        expects to fail.
-     - Not yet written. Planned as the drc fault on both kits.
+     - In part. On SKY130 the well_spacing [[fault]]
+       (``tests/faults/well_spacing.patch``) moves the first A unit of the
+       input pair to 1.0 um from its B neighbour, and signoff's drc catches
+       it in dtpair and in the VDBA. SG13G2 has no layout yet.
    * - DR10
      - The CI budget counted four benches, but the plan needs six (supply,
        gm, buffer, offset, psrr and noise), three offset corners of 40
@@ -161,7 +164,9 @@ wells and rings are not covered yet.
        core.
      - low
      - The budget table is corrected, and CI runs the two kits in parallel.
-     - Not yet written. Planned as the CI time that ``.ci/run`` prints.
+     - The CI time that ``.ci/run`` prints. A clean clone run on two cores
+       (``taskset -c 0,1``) took 2913 s at commit e1d9e6d, before the
+       SKY130 layout, with other work on the remaining cores.
    * - DR11
      - With 4 U_T for tail and pair, the input window at fs, -40 °C and
        0.5 V is 0.5 V minus 161 mV minus the load V_GS, which leaves -6 to

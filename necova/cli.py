@@ -12,7 +12,9 @@ from .predict import PredictionError
 from .sizing import SizingError, write_csv
 from .spice import NgspiceError
 from .vdba import DesignError, read_record
+from .vdba_layout import vdba_placement
 from .vdba_sizing import csv_rows, explain, predict, report, size, starting_design
+from .wells import CELLS, WellsError, check as check_wells
 
 
 def writable(folder):
@@ -32,18 +34,27 @@ class OutputError(ValueError):
     pass
 
 
-def build(kit_name, folder, width_um=5.0, length_um=2.0, units=2):
-    """Write the netlist, GDS and LEF of dtpair. Nothing is written unless every view can be made."""
+def build(kit_name, folder, width_um=5.0, length_um=2.0, units=2, record=None):
+    """Write the netlist, GDS and LEF of dtpair, and the GDS and LEF of the whole VDBA from its design record.
+    Nothing is written unless every view can be made."""
     kit = load(kit_name)
     design = Dtpair(width_um, length_um, units)
     netlist = f"* dtpair, written by necova build {kit_name}\n" + design.circuit().spice(kit)
     placement = design.placement(kit)
     abstract = placement.lef(kit)
 
+    record = Path(record or f"designs/vdba_{kit.name}.toml")
+    if not record.is_file():
+        raise DesignError(f"design record {record} not found; run 'necova size {kit.name}' and 'make views'")
+    block = vdba_placement(kit, read_record(record))
+    block_abstract = block.lef(kit)
+
     folder = writable(Path(folder) / kit_name)
     (folder / f"{design.name}.spice").write_text(netlist)
     placement.gds(kit, folder / f"{design.name}.gds")
     (folder / f"{design.name}.lef").write_text(abstract)
+    block.gds(kit, folder / f"{block.name}.gds")
+    (folder / f"{block.name}.lef").write_text(block_abstract)
     return folder
 
 
@@ -56,6 +67,7 @@ def main(argv=None):
     making.add_argument("--width", type=float, default=5.0, help="unit width in um")
     making.add_argument("--length", type=float, default=2.0, help="unit length in um")
     making.add_argument("--units", type=int, default=2, help="units on each side of the pair")
+    making.add_argument("--record", help="the VDBA's design record (default designs/vdba_KIT.toml)")
     tables = commands.add_parser("tables", help="sweep every device of a kit at every corner into gm/ID tables")
     tables.add_argument("kit")
     tables.add_argument("--out", default="build")
@@ -81,6 +93,13 @@ def main(argv=None):
     predicting.add_argument("--out", default="build", help="build folder: tables are read from OUT/gmid")
     predicting.add_argument("--limits", help="limits file (default signoff/vdba_KIT.limits.toml)")
     predicting.add_argument("--jobs", type=int, default=0, help="worker processes (default: every core)")
+    checking = commands.add_parser("check", help="the project's own layout checks")
+    checks = checking.add_subparsers(dest="check", required=True)
+    wells = checks.add_parser("wells", help="check that every pfet owns one n-well island, that DTMOS wells are "
+                                            "tapped to their gates and that the substrate ring is closed")
+    wells.add_argument("kit")
+    wells.add_argument("--cell", action="append", help=f"cell to check, again for more (default {', '.join(CELLS)})")
+    wells.add_argument("--out", default="build", help="build folder: cells are read from OUT/KIT")
     arguments = parser.parse_args(argv)
 
     try:
@@ -92,9 +111,12 @@ def main(argv=None):
             return predict_command(arguments)
         if arguments.command == "netlist":
             return netlist_command(arguments)
-        folder = build(arguments.kit, arguments.out, arguments.width, arguments.length, arguments.units)
+        if arguments.command == "check":
+            return wells_command(arguments)
+        folder = build(arguments.kit, arguments.out, arguments.width, arguments.length, arguments.units,
+                       arguments.record)
     except (KitError, CircuitError, LayoutError, TableError, NgspiceError, OutputError, SizingError, DesignError,
-            PredictionError, BufferError) as error:
+            PredictionError, BufferError, WellsError) as error:
         print(f"necova: {error}", file=sys.stderr)
         return 2
     print(f"necova: wrote {folder}")
@@ -189,6 +211,18 @@ def predict_command(arguments):
         print_failures(failures, results)
         print(f"necova: {len(failures)} constraints fail for {arguments.record}", file=sys.stderr)
         return 3
+    return 0
+
+
+def wells_command(arguments):
+    results = check_wells(load(arguments.kit), arguments.out, arguments.cell or CELLS)
+    findings = [finding for result in results for finding in result.findings]
+    for finding in findings:
+        print(f"necova: {finding}", file=sys.stderr)
+    if findings:
+        return 1
+    for result in results:
+        print(f"necova: {result.summary()}")
     return 0
 
 

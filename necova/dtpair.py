@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from .circuit import Circuit, Device, Port
-from .layout.dtmos import dtmos_unit, wire_width
+from .layout.dtmos import dtmos_unit, strip, wire_width
 from .layout.placement import Box, LayoutError, Placement
 from .layout.ring import substrate_ring
 
@@ -77,12 +77,12 @@ class Dtpair:
             if device.shorted:
                 plate = Box(drawn.source_strip.left, drawn.source_strip.bottom, drawn.drain_strip.right, drawn.gate_pad.top)
                 placement.add("met1", plate, "vdd")
-                self.strip(kit, placement, drawn.gate_pad, buses["vdd"], "vdd")
+                strip(kit, placement, drawn.gate_pad, buses["vdd"], "vdd")
                 continue
             placement.add("met1", drawn.gate_pad, device.gate)
-            self.strip(kit, placement, drawn.gate_pad, buses[device.gate], device.gate)
-            self.strip(kit, placement, drawn.source_strip, buses[device.source], device.source)
-            self.strip(kit, placement, drawn.drain_strip, buses[device.drain], device.drain)
+            strip(kit, placement, drawn.gate_pad, buses[device.gate], device.gate)
+            strip(kit, placement, drawn.source_strip, buses[device.source], device.source)
+            strip(kit, placement, drawn.drain_strip, buses[device.drain], device.drain)
 
         for net, box in buses.items():
             placement.add("met2", box, net)
@@ -94,14 +94,3 @@ class Dtpair:
         for box in metal:
             placement.pin("vss", "met1", box)
         return placement.normalized()
-
-    @staticmethod
-    def strip(kit, placement, start, bus, net):
-        """A metal 1 strip from a contact to a metal 2 bus, with one via at the bus."""
-        width, half_via = wire_width(kit), kit.rule("via.1a") // 2
-        centre = (start.left + start.right) // 2
-        centre -= centre % kit.grid_nm
-        bottom, top = (bus.bottom, start.top) if bus.top < start.bottom else (start.bottom, bus.top)
-        placement.add("met1", Box(centre - width // 2, bottom, centre + width // 2, top), net)
-        middle = (bus.bottom + bus.top) // 2
-        placement.add("via", Box(centre - half_via, middle - half_via, centre + half_via, middle + half_via), net)

@@ -89,7 +89,6 @@ class Kit:
         except KeyError:
             raise KitError(f"{self.name} has no layer named {name}") from None
 
-
     def instance_parameters(self, width_um, length_um):
         """W, L and, where the models leave them at zero, the junction areas and perimeters."""
         scale = 1e-6 / self.length_scale

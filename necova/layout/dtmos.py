@@ -5,17 +5,27 @@ from .placement import Box, LayoutError, Shape
 
 @dataclass(frozen=True)
 class Unit:
-    """A drawn DTMOS pfet in its own n-well, origin at the lower left of its diffusion."""
+    """A drawn transistor, origin at the lower left of its diffusion. The caller runs metal 1 straight up or
+    down from the source and drain strips, straight up from the gate pad and straight down from the body pad,
+    and two units whose outlines touch are clean."""
 
     shapes: tuple
-    well: Box
+    well: Box                 # None for a device on the substrate
     source_strip: Box
     drain_strip: Box
     gate_pad: Box
+    body_pad: Box = None      # None where the body is tied inside the unit
+    outline: Box = None
 
     def moved(self, dx, dy):
-        return Unit(tuple(shape.moved(dx, dy) for shape in self.shapes), self.well.moved(dx, dy),
-                    self.source_strip.moved(dx, dy), self.drain_strip.moved(dx, dy), self.gate_pad.moved(dx, dy))
+        def move(box):
+            return None if box is None else box.moved(dx, dy)
+
+        return Unit(tuple(shape.moved(dx, dy) for shape in self.shapes), move(self.well), move(self.source_strip),
+                    move(self.drain_strip), move(self.gate_pad), move(self.body_pad), move(self.outline))
+
+
+BODIES = ("gate", "tap")
 
 
 def cuts(start, end, size, space, margin):
@@ -34,11 +44,63 @@ def wire_width(kit):
     return kit.rule("via.1a") + 2 * max(kit.rule("via.5a"), kit.rule("m2.5"))
 
 
+def strip(kit, placement, start, bus, net):
+    """A metal 1 strip from a pad to a metal 2 bus, with one via at the bus."""
+    width, half_via = wire_width(kit), kit.rule("via.1a") // 2
+    centre = (start.left + start.right) // 2
+    centre -= centre % kit.grid_nm
+    bottom, top = (bus.bottom, start.top) if bus.top < start.bottom else (start.bottom, bus.top)
+    placement.add("met1", Box(centre - width // 2, bottom, centre + width // 2, top), net)
+    middle = (bus.bottom + bus.top) // 2
+    placement.add("via", Box(centre - half_via, middle - half_via, centre + half_via, middle + half_via), net)
+
+
+def half(kit, value):
+    """Half of a spacing, rounded up to the grid, for each of two units that meet at their outlines."""
+    step = 2 * kit.grid_nm
+    return -(-value // step) * kit.grid_nm
+
+
+def half_spacing(kit):
+    """Half of nwell.2a rounded up to the grid, the margin between a well and its unit's outline."""
+    return half(kit, kit.rule("nwell.2a"))
+
+
+class Shapes(list):
+    """The shapes of one unit, collected as they are drawn."""
+
+    def add(self, layer, left, bottom, right, top):
+        return self.add_box(layer, Box(left, bottom, right, top))
+
+    def add_box(self, layer, box):
+        self.append(Shape(layer, box))
+        return box
+
+
+def contact_column(kit, shapes, left, width, margin):
+    """licon, li and mcon over a source or drain of height width at x = left, and the metal 1 strip over them."""
+    licon, mcon = kit.rule("licon.1"), kit.rule("ct.1")
+    li_over, m1_over, strip = kit.rule("li.5"), kit.rule("m1.5"), wire_width(kit)
+    rows = cuts(0, width, licon, kit.rule("licon.2"), margin)
+    for bottom in rows:
+        shapes.add("licon", left, bottom, left + licon, bottom + licon)
+    pad = shapes.add("li", left - li_over, rows[0] - li_over, left + licon + li_over, rows[-1] + licon + li_over)
+    mcon_rows = cuts(pad.bottom, pad.top, mcon, kit.rule("ct.2"), 0)
+    for bottom in mcon_rows:
+        shapes.add("mcon", left, bottom, left + mcon, bottom + mcon)
+    centre = left + licon // 2
+    return Box(centre - strip // 2, mcon_rows[0] - m1_over, centre + strip // 2, mcon_rows[-1] + mcon + m1_over)
+
+
 def snap(value, grid=5):
     return value - value % grid
 
 
-def dtmos_unit(kit, width_um, length_um):
+def dtmos_unit(kit, width_um, length_um, body="gate"):
+    """A pfet in its own n-well. With body="gate" the n-tap above the gate head is tied to the gate (DTMOS),
+    with body="tap" the n-tap lies below the diffusion under the gate and is brought out as body_pad."""
+    if body not in BODIES:
+        raise LayoutError(f"body must be one of {', '.join(BODIES)}, not {body!r}")
     width, length = round(width_um * 1000), round(length_um * 1000)
     kind = kit.device("pfet")
     if width < round(kind.min_width_um * 1000) or length < round(kind.min_length_um * 1000):
@@ -58,30 +120,14 @@ def dtmos_unit(kit, width_um, length_um):
     if 140 < max(kit.rule("licon.11"), kit.rule("licon.5c")) or side < kit.rule("poly.7"):
         raise LayoutError("source and drain contact spacing breaks licon.11, licon.5c or poly.7")
     total = 2 * side + length
-    shapes = []
-
-    def add(layer, left, bottom, right, top):
-        return add_box(layer, Box(left, bottom, right, top))
-
-    def add_box(layer, box):
-        shapes.append(Shape(layer, box))
-        return box
+    shapes = Shapes()
+    add, add_box = shapes.add, shapes.add_box
 
     diffusion = add("diff", 0, 0, total, width)
     add_box("psdm", diffusion.grown(kit.rule("psd.5a")))
 
     # source and drain contacts
-    strips = []
-    for left in (140, side + length + 140):
-        rows = cuts(0, width, licon, licon_space, 80)
-        for bottom in rows:
-            add("licon", left, bottom, left + licon, bottom + licon)
-        pad = add("li", left - li_over, rows[0] - li_over, left + licon + li_over, rows[-1] + licon + li_over)
-        mcon_rows = cuts(pad.bottom, pad.top, mcon, mcon_space, 0)
-        for bottom in mcon_rows:
-            add("mcon", left, bottom, left + mcon, bottom + mcon)
-        centre = left + licon // 2
-        strips.append(Box(centre - strip // 2, pad.bottom, centre + strip // 2, mcon_rows[-1] + mcon + m1_over))
+    strips = [contact_column(kit, shapes, left, width, 80) for left in (140, side + length + 140)]
 
     # gate with its contact head above the diffusion
     poly_top = width + 550
@@ -97,24 +143,55 @@ def dtmos_unit(kit, width_um, length_um):
     if npc_box.bottom - width < kit.rule("npc.4") or contact_bottom - (width + kit.rule("psd.5a")) < kit.rule("licon.9"):
         raise LayoutError("the poly contact head breaks npc.4 or licon.9")
 
-    # n-tap that ties the well to the gate
-    tap_bottom = width + 800
+    mcon_bottom = width + 610
+    gate_pad = Box(side, mcon_bottom - m1_over, side + length, mcon_bottom + mcon + m1_over)
     tap_height = licon + 2 * kit.rule("licon.7")
-    tap = add("tap", 0, tap_bottom, total, tap_bottom + tap_height)
-    nsdm = add_box("nsdm", tap.grown(kit.rule("nsd.5b")))
-    if nsdm.bottom - (contact_bottom + licon) < kit.rule("licon.9") or tap_bottom - poly_top < kit.rule("poly.5"):
-        raise LayoutError("the well tap breaks licon.9 or poly.5")
-    for left in gate_columns:
-        add("licon", left, tap_bottom + kit.rule("licon.7"), left + licon, tap_bottom + kit.rule("licon.7") + licon)
-    add("li", side, contact_bottom - li_over, side + length, tap_bottom + kit.rule("licon.7") + licon + li_over)
+
+    if body == "gate":
+        # n-tap that ties the well to the gate
+        tap_bottom = width + 800
+        tap = add("tap", 0, tap_bottom, total, tap_bottom + tap_height)
+        nsdm = add_box("nsdm", tap.grown(kit.rule("nsd.5b")))
+        if nsdm.bottom - (contact_bottom + licon) < kit.rule("licon.9") or tap_bottom - poly_top < kit.rule("poly.5"):
+            raise LayoutError("the well tap breaks licon.9 or poly.5")
+        for left in gate_columns:
+            add("licon", left, tap_bottom + kit.rule("licon.7"), left + licon, tap_bottom + kit.rule("licon.7") + licon)
+        add("li", side, contact_bottom - li_over, side + length, tap_bottom + kit.rule("licon.7") + licon + li_over)
+        body_pad = None
+        well = Box(-kit.rule("difftap.8"), -kit.rule("difftap.8"), total + kit.rule("difftap.10"),
+                   tap.top + kit.rule("difftap.10"))
+    else:
+        add("li", side, contact_bottom - li_over, side + length, gate_pad.top)
+
+        # body pad between the source and drain strips
+        source, drain = strips
+        pad_left, pad_right = source.right + kit.rule("m1.2"), drain.left - kit.rule("m1.2")
+        if pad_right - pad_left < strip:
+            raise LayoutError(f"L = {length_um:g} um leaves no room for a {strip} nm body strip between the source "
+                              f"and drain strips")
+
+        # n-tap under the gate, below the poly end and clear of the p+ implant
+        tap_top = -max(kit.rule("difftap.3"), kit.rule("poly.8") + kit.rule("poly.5"),
+                       kit.rule("psd.5a") + kit.rule("nsd.5b"))
+        tap = add("tap", side, tap_top - tap_height, side + length, tap_top)
+        add_box("nsdm", tap.grown(kit.rule("nsd.5b")))
+        cut_bottom = tap.bottom + kit.rule("licon.7")
+        for left in cuts(side, side + length, licon, licon_space, kit.rule("licon.7")):
+            add("licon", left, cut_bottom, left + licon, cut_bottom + licon)
+        add("li", side, cut_bottom - li_over, side + length, cut_bottom + licon + li_over)
+        for left in cuts(pad_left, pad_right, mcon, mcon_space, m1_over):
+            add("mcon", left, cut_bottom, left + mcon, cut_bottom + mcon)
+        body_pad = Box(pad_left, cut_bottom - m1_over, pad_right, cut_bottom + mcon + m1_over)
+        well = Box(-kit.rule("difftap.8"), tap.bottom - kit.rule("difftap.10"), total + kit.rule("difftap.8"),
+                   max(width + kit.rule("difftap.8"), poly_top, npc_box.top))
 
     # gate to metal 1
-    mcon_bottom = width + 610
     for left in cuts(side, side + length, mcon, mcon_space, m1_over):
         add("mcon", left, mcon_bottom, left + mcon, mcon_bottom + mcon)
-    gate_pad = Box(side, mcon_bottom - m1_over, side + length, mcon_bottom + mcon + m1_over)
 
-    well = Box(-kit.rule("difftap.8"), -kit.rule("difftap.8"), total + kit.rule("difftap.10"), tap.top + kit.rule("difftap.10"))
     shapes.append(Shape("nwell", well))
     shapes.append(Shape("lvtn", well))
-    return Unit(tuple(shapes), well, strips[0], strips[1], gate_pad)
+    outline = well.grown(half_spacing(kit))
+    for box in [shape.box for shape in shapes] + [pad for pad in (gate_pad, body_pad) if pad]:
+        outline = outline.joined(box)
+    return Unit(tuple(shapes), well, strips[0], strips[1], gate_pad, body_pad, outline)

@@ -79,13 +79,9 @@ class Placement:
 
     @property
     def extent(self):
-        boxes = [shape.box for shape in self.shapes]
-        if not boxes:
+        if not self.shapes:
             raise LayoutError(f"{self.name} holds no shapes")
-        total = boxes[0]
-        for box in boxes[1:]:
-            total = total.joined(box)
-        return total
+        return enclosing(shape.box for shape in self.shapes)
 
     def check_grid(self, kit):
         for shape in self.shapes:
@@ -125,7 +121,7 @@ class Placement:
             lines += ["    END", f"  END {net}"]
         pinned = {(pin.layer, pin.box) for pin in self.pins}
         lines.append("  OBS")
-        for layer in ("li", "met1", "met2"):
+        for layer in ("li", "met1", "met2", "met3", "met4"):
             boxes = [shape.box for shape in self.shapes if shape.layer == layer and (layer, shape.box) not in pinned]
             if boxes:
                 lines.append(f"    LAYER {metal_name(kit, layer)} ;")
@@ -134,8 +130,17 @@ class Placement:
         return "\n".join(lines) + "\n"
 
 
+def enclosing(boxes):
+    """The smallest box around all the boxes."""
+    boxes = iter(boxes)
+    total = next(boxes)
+    for box in boxes:
+        total = total.joined(box)
+    return total
+
+
 def metal_name(kit, layer):
-    return {"li": "li1", "met1": "met1", "met2": "met2"}[layer]
+    return {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}[layer]
 
 
 def as_db(box):

@@ -88,7 +88,7 @@ MACRO dtpair
       RECT 0.125 0.535 0.535 12.145 ;
       RECT 28.295 0.535 28.705 12.145 ;
     LAYER met1 ;
-      RECT 1.380 3.360 4.150 9.075 ;
+      RECT 1.380 3.430 4.150 9.075 ;
       RECT 2.605 8.785 2.925 11.545 ;
       RECT 6.425 8.785 8.425 9.075 ;
       RECT 7.265 8.785 7.585 10.345 ;
@@ -106,7 +106,7 @@ MACRO dtpair
       RECT 21.245 8.785 21.565 10.345 ;
       RECT 20.020 2.335 20.340 8.040 ;
       RECT 22.470 1.735 22.790 8.040 ;
-      RECT 24.680 3.360 27.450 9.075 ;
+      RECT 24.680 3.430 27.450 9.075 ;
       RECT 25.905 8.785 26.225 11.545 ;
   END
 END dtpair

@@ -9,7 +9,7 @@ One typed object describes each cell. Frozen dataclasses in `necova/circuit.py` 
 | Cell | Kit | State |
 |---|---|---|
 | dtpair | SKY130 | drawn, DRC, LVS, extraction and LEF judged by signoff |
-| vdba | SKY130, SG13G2 | sized on both kits (`designs/vdba_sky130.toml`, `designs/vdba_sg13g2.toml`), netlists and benches judged by signoff on the schematic at every corner, no layout yet |
+| vdba | SKY130, SG13G2 | sized on both kits (`designs/vdba_sky130.toml`, `designs/vdba_sg13g2.toml`); on SKY130 drawn, DRC, LVS, extraction and LEF judged by signoff and every bench run after extraction; on SG13G2 judged on the schematic, no layout yet |
 
 ### dtpair
 
@@ -144,9 +144,9 @@ The benches under `benches/` are plain ngspice decks. signoff supplies the model
 | follower | gain, peaking_db | w joined to n, 10 pF on z, least dVw/dVp over 5 mV windows of p = V(vcm) ± 25 mV, and the AC peak over its DC value |
 | startup | settle_mv | the same connection started from w at vdd and z at vss, distance of w from its rest after 20 ms |
 
-`signoff/vdba_KIT.toml` runs every bench at the 22 corners, and the offset and follower_gain_mc rows over 40 fixed-seed mismatch samples at the three offset corners. It also holds the plan's own rows: gm_at_vcm (70 to 250 nA/V), buffer_gain_at_vcm (at least 0.9), z_gain_at_vcm (stretch), follower_gain (at least 0.9), follower_gain_mc (at least 0.9 in every sample), follower_peaking (at most 1 dB) and follower_startup (at most 10 mV). The vdba cell has no layout yet (`layout = ""`), so signoff holds the schematic to every row in the item ROW/schematic, which gates CI, while the item ROW after extraction stays listed in signoff/pending. With no layout, drc, lvs, pex and lef of vdba have nothing to judge, and the pending rows of those checks are gone. The area row keeps the layout listed.
+`signoff/vdba_KIT.toml` runs every bench at the 22 corners, and the offset and follower_gain_mc rows over 40 fixed-seed mismatch samples at the three offset corners. It also holds the plan's own rows: gm_at_vcm (70 to 250 nA/V), buffer_gain_at_vcm (at least 0.9), z_gain_at_vcm (stretch), follower_gain (at least 0.9), follower_gain_mc (at least 0.9 in every sample), follower_peaking (at most 1 dB) and follower_startup (at most 10 mV). On SG13G2 the vdba cell has no layout yet (`layout = ""`), so signoff holds the schematic to every row in the item ROW/schematic, which gates CI, while the item ROW after extraction stays listed in signoff/pending. With no layout, drc, lvs, pex and lef of vdba have nothing to judge there, and the area row keeps the layout listed. On SKY130 every row is judged after extraction (see Layout of the VDBA).
 
-The spec tables of the schematic, from `signoff run signoff/vdba_sky130.toml` and `signoff run signoff/vdba_sg13g2.toml` on this commit (worst corner and figure of each row):
+The spec tables of the schematic, from `signoff run signoff/vdba_sky130.toml` and `signoff run signoff/vdba_sg13g2.toml` at commit e1d9e6d, before the SKY130 layout (worst corner and figure of each row):
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
@@ -173,16 +173,59 @@ Every row of SG13G2 is met on the schematic. SKY130 misses two rows at hot or lo
 - follower_gain. At fs, 85 °C, 0.8 V the DTMOS pfet mirror (pmd, 10/4) settles at V_SG = 39 mV, 1.3 U_T, so its output pmz carries 1.47 times its diode's current (12.2 nA against 8.3 nA), and the forward-biased wells of the buffer's pbz and pbr on z inject 2.7 nA more into z. In feedback the pair then rests 44 mV apart, where its gm is lower, and the slope falls to 0.737 (ngspice runs of the signoff decks at that corner). The tool took gm at balanced inputs and left the wells' DC current out of the rest point.
 - gm_bandwidth. The buffer's input on z (the wells of pbz and pbr, about 0.9 pF at 10 kHz in the tool's AC run of the buffer) takes part of the AC current, so the current into the 1 pF peaks at 0.67 to 0.68 of gm at three corners, and the figure has no pass band there. The tool left the buffer's input admittance out.
 
-The tests in `tests/test_bench_agreement.py` compare both predictions with ngspice at those corners. They fail and are listed in `tests/misses`. The branch `sizing-model-followers` holds a model that solves the follower's rest with the wells' current and the pair's real operating point, and that adds the buffer's input admittance to z. With it the tool predicts 0.652 at fs, 85 °C, 0.8 V with the 3σ offsets (0.736 simulated without mismatch), 7.1 kHz at tt, 27 °C (6.9 kHz simulated) and no pass band at both sf corners at 0.5 V. It is not on main because the committed SKY130 record fails it, and `necova size` writes no record that breaks a constraint. A narrower pfet mirror (2/8) lifted the predicted slope only to 0.766 and broke the diode headroom at sf, -40 °C, 0.5 V, and a half-size replica made the buffer's input admittance resonate (the current into 1 pF rose to 2.4 times gm).
+The tests in `tests/test_bench_agreement.py` compare both predictions with ngspice at those corners. They fail and are listed in `tests/misses`. The branch `sizing-model-followers` holds a model that solves the follower's rest with the wells' current and the pair's real operating point, and that adds the buffer's input admittance to z. With it `necova predict sky130 designs/vdba_sky130.toml` gives 0.652 at fs, 85 °C, 0.8 V with the 3σ offsets (0.736 simulated without mismatch), 7.1 kHz at tt, 27 °C (6.9 kHz simulated) and no pass band at both sf corners at 0.5 V. It is not on main because the committed SKY130 record fails it, and `necova size` writes no record that breaks a constraint. In the same prediction a narrower pfet mirror (2/8, 5/8 or 10/16) lifted the slope only to 0.746 to 0.774 and broke the diode headroom at sf, -40 °C, 0.5 V, and a half-size replica made the buffer's input admittance resonate (the current into 1 pF rose to 2.4 times gm).
 
-The planted faults, each a patch under `tests/faults/` that signoff applies to a copy of the project before it writes the netlist again:
+The planted faults of the circuit, each a patch under `tests/faults/` that signoff applies to a copy of the project before it writes the netlist (and on SKY130 the layout) again:
 
 | Fault | Fails | SKY130 | SG13G2 |
 |---|---|---|---|
-| the input pfet on n (pb, whose shift adds to the negative nominal offset on both kits) at three times its width, as three times its units | spec:offset/schematic | -53.7 mV (tt, 85 °C, 0.5 V) | -41.8 mV (tt, 85 °C, 0.5 V) |
-| the bias mirror output (nbo) at four times its width | spec:supply_current/schematic | 211.4 nA (fs, 85 °C, 0.8 V) | 185.3 nA (ff, 85 °C, 0.8 V) |
+| the input pfet on n (pb, whose shift adds to the negative nominal offset on both kits) at three times its width, as three times its units on SG13G2 | spec:offset (SKY130 after extraction, SG13G2 on the schematic) | -44.1 mV after extraction (tt, 85 °C, 0.5 V), with the wide B units drawn in the pair | -41.8 mV (tt, 85 °C, 0.5 V) |
+| the bias mirror output (nbo) at four times its width | spec:supply_current | 211.5 nA after extraction (fs, 85 °C, 0.8 V) | 185.3 nA (ff, 85 °C, 0.8 V) |
 
-The DTMOS pair's gate current in the netlist at sf, 85 °C on SKY130 is 4.12 pA per unit against 4.27 pA from the junction law of the equation layer (-3.5%, `tests/test_netlist.py`). The post script's gm error at tt, 27 °C, 0.5 V is checked by hand against the csv's predicted gm and the bench's printed gm_nav (`tests/test_gm_prediction.py`).
+The DTMOS pair's gate current in the netlist at sf, 85 °C on SKY130 is 4.12 pA per unit against 4.27 pA from the junction law of the equation layer (-3.5%, `tests/test_netlist.py`). `tests/test_gm_prediction.py` compares the post script's gm error at tt, 27 °C, 0.5 V with the error computed from the csv's predicted gm and the gm bench's printed gm_nav.
+
+## Layout of the VDBA
+
+`necova build sky130` draws the whole VDBA from the same design record as its netlist (`necova/vdba_layout.py`) and writes `build/sky130/vdba.gds` and `vdba.lef`. `views/sky130/vdba.lef` is the committed abstract. No kit PCell or macro is used. Every transistor is one unit from the kit's rule table:
+
+| Unit | Drawn by | Body |
+|---|---|---|
+| DTMOS pfet | `necova/layout/dtmos.py`, `body="gate"` | its own n-well, the n-tap above the gate head tied to the gate by li |
+| bulk-driven pfet (pbz, pbw, pbr) | `necova/layout/dtmos.py`, `body="tap"` | its own n-well, the n-tap below the diffusion on a metal 1 pad, wired to z or w |
+| nfet_01v8_lvt | `necova/layout/nfet.py` | a p+ tap below the diffusion wired to vss, within 15 um (lu.2) of every point of the diffusion |
+| Miller capacitor | `necova/layout/mim.py` | cap_mim_m3_1, capm on a metal 3 bottom plate (w) under a metal 4 top plate (b1), both brought to metal 2 pads |
+
+The input pair is the dtpair cell (ABBA with dummies, own wells, closed p+ ring on vss) at the top. The other units stand in rows by function (nfet bias, pfet copies, transconductor and reference, buffer), abutted by outlines that keep every spacing rule between any two kinds of unit. Gates go up and sources, drains and separate wells go down on metal 1 to metal 2 buses at a 1.2 um pitch, each bus starting at its leftmost connection. Each net has one vertical metal 1 track on the right that joins its buses across rows, and the ports are pinned on those tracks. The Miller capacitor sits under the rows. `doc/vdba_sky130.png` shows the layout (drawn by `doc/picture.py`).
+
+`necova check wells sky130` (run by `make build`) reads the built GDS and netlist of dtpair and vdba and fails unless every pfet owns exactly one n-well island that holds no other device, every DTMOS island's n-tap is on its own gate and every other island's on the body that the netlist gives it, and the p+ ring around the input pair is a closed polygon around every device gated by p or n. It found 50 DTMOS islands, 15 other islands and a closed ring in the VDBA of this commit.
+
+signoff judges drc (the kit's KLayout deck and Magic's full rules), lvs, pex with parasitics = "rc" and lef of vdba, and runs every bench on the extracted netlist. From `signoff run signoff/vdba_sky130.toml` on this commit, after extraction:
+
+| Row | Limit | SKY130 after extraction |
+|---|---|---|
+| supply_current | at most 80 nA | 69.9 nA (fs, 85 °C, 0.8 V) |
+| gm | 70 to 250 nA/V | 80.3 (sf, 85 °C, 0.5 V) to 204.3 |
+| gm_bandwidth | at least 1 kHz | missed: no pass band at any corner |
+| buffer_gain | at least 0.9 | 0.9991 (tt, 85 °C, 0.5 V) |
+| offset | mean ± 3σ within ±30 mV | -15.0 mV (tt, 85 °C, 0.5 V) |
+| area | at most 10000 um² | missed: 43592 um² |
+| gm_at_vcm | 70 to 250 nA/V | 79.9 (sf, 85 °C, 0.5 V) to 204.3 |
+| buffer_gain_at_vcm | at least 0.9 | 0.9989 (tt, 27 °C, 0.8 V) |
+| follower_gain | at least 0.9 | missed: 0.737 (fs, 85 °C, 0.8 V) |
+| follower_gain_mc | at least 0.9, every sample | 0.9084 (tt, 85 °C, 0.5 V, sample 12) |
+| follower_peaking | at most 1 dB | missed: 3.48 dB (sf, -40 °C, 0.8 V), above 1 dB at six corners |
+| follower_startup | at most 10 mV | 0.60 mV (sf, -40 °C, 0.8 V) |
+
+Extraction costs two rows that the schematic met. The z node carries about 0.25 pF of wiring, so the current into 1 pF no longer comes within 3 dB of gm anywhere. The follower peaks by up to 3.5 dB because of the coupling capacitance between the buffer's nodes. On an earlier extraction with the buses at a 0.6 um pitch it peaked by 5.0 dB at sf, -40 °C, 0.8 V, and the same netlist with every coupling capacitance between two signal nets removed gave 0.23 dB. The largest couplings were to bm, the buffer's mirror node. The area is four times the row's limit, because the rows keep a full unit outline for each of about 110 units and two bus bundles.
+
+The layout faults, each a patch under `tests/faults/` that signoff applies to a copy of the project before it builds the layout again:
+
+| Fault | Caught by |
+|---|---|
+| the tie between the gate and the well of the pfet mirror diode pmd opened (tie_open) | lvs |
+| the n-wells of two neighbouring DTMOS units on different gates joined, in every row (wells_merged) | lvs |
+| the first A unit of the input pair moved to 1.0 um from its B neighbour, below nwell.2a (well_spacing) | drc |
+| the ring around the input pair cut by a 1.0 um gap with no contacts near it, clean in drc (ring_open) | `necova check wells sky130` |
 
 ## Set-up and use
 
