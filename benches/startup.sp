@@ -11,7 +11,7 @@ ep p 0 vcm 0 1
 .control
 op
 set rest = "$&v(w)"
-tran 200u 20m
+tran 20u 20m 0 200u
 let last = length(v(w)) - 1
 let settle_mv = abs(v(w)[last] - $rest) * 1e3
 print settle_mv

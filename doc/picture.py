@@ -4,11 +4,13 @@ import sys
 import klayout.lay as lay
 
 
-def main(gds, png, width=1600, height=920):
+def main(gds, png, height=1400):
     view = lay.LayoutView()
     view.load_layout(gds)
     view.max_hier()
     view.zoom_fit()
+    box = view.cellview(0).layout().top_cell().dbbox()
+    width = max(400, int(height * box.width() / box.height()) + 80)
     view.save_image(png, width, height)
 
 

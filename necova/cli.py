@@ -43,10 +43,7 @@ def build(kit_name, folder, width_um=5.0, length_um=2.0, units=2, record=None):
     placement = design.placement(kit)
     abstract = placement.lef(kit)
 
-    record = Path(record or f"designs/vdba_{kit.name}.toml")
-    if not record.is_file():
-        raise DesignError(f"design record {record} not found; run 'necova size {kit.name}' and 'make views'")
-    block = vdba_placement(kit, read_record(record))
+    block = vdba_placement(kit, read_record(record_path(kit, record)))
     block_abstract = block.lef(kit)
 
     folder = writable(Path(folder) / kit_name)
@@ -188,11 +185,17 @@ def size_command(arguments):
     return 0
 
 
-def netlist_command(arguments):
-    kit = load(arguments.kit)
-    record = Path(arguments.record or f"designs/vdba_{kit.name}.toml")
+def record_path(kit, record=None):
+    """The VDBA's committed design record, or the one given."""
+    record = Path(record or f"designs/vdba_{kit.name}.toml")
     if not record.is_file():
         raise DesignError(f"design record {record} not found; run 'necova size {kit.name}' and 'make views'")
+    return record
+
+
+def netlist_command(arguments):
+    kit = load(arguments.kit)
+    record = record_path(kit, arguments.record)
     text = read_record(record).netlist(kit, record)
     path = writable(Path(arguments.out) / kit.name) / "vdba.spice"
     path.write_text(text)

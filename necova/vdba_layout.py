@@ -7,7 +7,7 @@ from .layout.mim import mim_capacitor
 from .layout.nfet import nfet_unit
 from .layout.placement import Box, LayoutError, Placement, enclosing
 
-ROW_WIDTH = 260_000
+ROW_WIDTH = 90_000
 BUS_PITCH = 1_200
 BUS_GAP = 400
 ROW_GAP = 1_500
@@ -26,7 +26,7 @@ class Row:
     down to buses below."""
 
     members: tuple      # (device, unit) in place
-    buses: dict         # net -> metal 2 box
+    buses: dict         # (side, net) -> metal 2 box
 
     @property
     def extent(self):

@@ -101,7 +101,7 @@ def check_cell(kit, folder, cell):
 def read_netlist(kit, path, cell):
     """The pfet instances of cell, in netlist order. Every line must be understood."""
     if not path.is_file():
-        raise WellsError(f"netlist {path} not found; run 'necova build {kit.name}'")
+        raise WellsError(f"netlist {path} not found; run 'make build'")
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -160,7 +160,7 @@ def read_netlist(kit, path, cell):
 
 def read_layout(kit, path, cell):
     if not path.is_file():
-        raise WellsError(f"layout {path} not found; run 'necova build {kit.name}'")
+        raise WellsError(f"layout {path} not found; run 'make build'")
     layout = db.Layout()
     try:
         layout.read(str(path))

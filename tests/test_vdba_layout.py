@@ -81,6 +81,24 @@ def test_a_port_that_no_device_reaches_is_refused(kit, design):
         vdba_placement(kit, Edited(design, without_vcm))
 
 
+def test_a_device_in_no_row_group_is_refused(kit, design):
+    def renamed(devices):
+        return tuple(replace(device, name="nextra") if device.name == "ncl" else device for device in devices)
+
+    with pytest.raises(LayoutError, match="nextra belongs to no row group"):
+        vdba_placement(kit, Edited(design, renamed))
+
+
+def test_buses_start_at_their_leftmost_connection(kit, design):
+    devices = [device for device in design.devices() if device.name in ("nbm1", "nb11", "nbw1")]
+    row = build_row(kit, [(device, unit_for(kit, device)) for device in devices], 0)
+    left = {device.name: unit.outline.left for device, unit in row.members}
+    # bm is a gate of nbm1 and nb11, b1 only of nbw1, the last of the three
+    assert row.buses[("above", "bm")].left < left["nb11"]
+    assert row.buses[("above", "b1")].left > left["nbw1"]
+    assert len({box.right for box in row.buses.values()}) == 1
+
+
 def wells(tmp_path, kit, design, layout_design, capsys):
     folder = tmp_path / "sky130"
     folder.mkdir()

@@ -195,7 +195,7 @@ The DTMOS pair's gate current in the netlist at sf, 85 °C on SKY130 is 4.12 pA 
 | nfet_01v8_lvt | `necova/layout/nfet.py` | a p+ tap below the diffusion wired to vss, within 15 um (lu.2) of every point of the diffusion |
 | Miller capacitor | `necova/layout/mim.py` | cap_mim_m3_1, capm on a metal 3 bottom plate (w) under a metal 4 top plate (b1), both brought to metal 2 pads |
 
-The input pair is the dtpair cell (ABBA with dummies, own wells, closed p+ ring on vss) at the top. The other units stand in rows by function (nfet bias, pfet copies, transconductor and reference, buffer), abutted by outlines that keep every spacing rule between any two kinds of unit. Gates go up and sources, drains and separate wells go down on metal 1 to metal 2 buses at a 1.2 um pitch, each bus starting at its leftmost connection. Each net has one vertical metal 1 track on the right that joins its buses across rows, and the ports are pinned on those tracks. The Miller capacitor sits under the rows. `doc/vdba_sky130.png` shows the layout (drawn by `doc/picture.py`).
+The input pair is the dtpair cell (ABBA with dummies, own wells, closed p+ ring on vss) at the top. The other units stand in rows of at most about 90 um, grouped by function (nfet bias, pfet copies, transconductor and reference, buffer), abutted by outlines that keep every spacing rule between any two kinds of unit. Gates go up and sources, drains and separate wells go down on metal 1 to metal 2 buses at a 1.2 um pitch, each bus starting at its leftmost connection. Each net has one vertical metal 1 track on the right that joins its buses across rows, and the ports are pinned on those tracks. The Miller capacitor sits under the rows. `doc/vdba_sky130.png` shows the layout (drawn by `doc/picture.py`).
 
 `necova check wells sky130` (run by `make build`) reads the built GDS and netlist of dtpair and vdba and fails unless every pfet owns exactly one n-well island that holds no other device, every DTMOS island's n-tap is on its own gate and every other island's on the body that the netlist gives it, and the p+ ring around the input pair is a closed polygon around every device gated by p or n. It found 50 DTMOS islands, 15 other islands and a closed ring in the VDBA of this commit.
 
@@ -205,25 +205,25 @@ signoff judges drc (the kit's KLayout deck and Magic's full rules), lvs, pex wit
 |---|---|---|
 | supply_current | at most 80 nA | 69.9 nA (fs, 85 °C, 0.8 V) |
 | gm | 70 to 250 nA/V | 80.3 (sf, 85 °C, 0.5 V) to 204.3 |
-| gm_bandwidth | at least 1 kHz | missed: no pass band at any corner |
+| gm_bandwidth | at least 1 kHz | missed: no pass band at 18 corners, 6.3 to 6.5 kHz at the four -40 °C, 0.8 V corners |
 | buffer_gain | at least 0.9 | 0.9991 (tt, 85 °C, 0.5 V) |
-| offset | mean ± 3σ within ±30 mV | -15.0 mV (tt, 85 °C, 0.5 V) |
-| area | at most 10000 um² | missed: 43592 um² |
+| offset | mean ± 3σ within ±30 mV | -15.5 mV (tt, 85 °C, 0.5 V) |
+| area | at most 10000 um² | missed: 36997 um² |
 | gm_at_vcm | 70 to 250 nA/V | 79.9 (sf, 85 °C, 0.5 V) to 204.3 |
 | buffer_gain_at_vcm | at least 0.9 | 0.9989 (tt, 27 °C, 0.8 V) |
 | follower_gain | at least 0.9 | missed: 0.737 (fs, 85 °C, 0.8 V) |
-| follower_gain_mc | at least 0.9, every sample | 0.9084 (tt, 85 °C, 0.5 V, sample 12) |
-| follower_peaking | at most 1 dB | missed: 3.48 dB (sf, -40 °C, 0.8 V), above 1 dB at six corners |
-| follower_startup | at most 10 mV | 0.60 mV (sf, -40 °C, 0.8 V) |
+| follower_gain_mc | at least 0.9, every sample | 0.9061 (tt, 85 °C, 0.5 V, sample 40) |
+| follower_peaking | at most 1 dB | missed: 1.90 dB (sf, -40 °C, 0.8 V), above 1 dB at three corners |
+| follower_startup | at most 10 mV | 0.24 mV (ff, -40 °C, 0.8 V) |
 
-Extraction costs two rows that the schematic met. The z node carries about 0.25 pF of wiring, so the current into 1 pF no longer comes within 3 dB of gm anywhere. The follower peaks by up to 3.5 dB because of the coupling capacitance between the buffer's nodes. On an earlier extraction with the buses at a 0.6 um pitch it peaked by 5.0 dB at sf, -40 °C, 0.8 V, and the same netlist with every coupling capacitance between two signal nets removed gave 0.23 dB. The largest couplings were to bm, the buffer's mirror node. The area is four times the row's limit, because the rows keep a full unit outline for each of about 110 units and two bus bundles.
+Extraction costs follower_peaking, which the schematic met, and takes gm_bandwidth's pass band at most corners, because z also carries its wiring. The peak comes from the coupling capacitance between the buffer's nodes. With every coupling capacitance between two signal nets removed from the extracted netlist the follower peaks by 0.19 dB at sf, -40 °C, 0.8 V, and with only those of bm (the buffer's mirror node) removed by 0.87 dB. Earlier floorplans of the same units peaked by 5.0 dB (rows of 260 um, buses at a 0.6 um pitch) and 3.5 dB (the same rows, buses at 1.2 um). The area is more than three times the row's limit, because every unit keeps its full outline and each row has two bus bundles.
 
 The layout faults, each a patch under `tests/faults/` that signoff applies to a copy of the project before it builds the layout again:
 
 | Fault | Caught by |
 |---|---|
 | the tie between the gate and the well of the pfet mirror diode pmd opened (tie_open) | lvs |
-| the n-wells of two neighbouring DTMOS units on different gates joined, in every row (wells_merged) | lvs |
+| the n-wells of the first A and B units of the input pair (gates p and n) joined, which shorts p to n (wells_merged) | lvs |
 | the first A unit of the input pair moved to 1.0 um from its B neighbour, below nwell.2a (well_spacing) | drc |
 | the ring around the input pair cut by a 1.0 um gap with no contacts near it, clean in drc (ring_open) | `necova check wells sky130` |
 
