@@ -71,5 +71,15 @@ if peak >= line
   end
   print gm_bw_hz
 end
+
+* z's own capacitance at 10 kHz. The input's AC is turned off and the 1 pF is driven from its far end, so
+* v(z) divides 1 pF against z's own admittance, Y = j w 1p (1 - v(z)) / v(z)
+alter vd acmag = 0
+alter vcz acmag = 1
+ac lin 1 10k 10k
+let omega = 2 * pi * real(frequency)
+let admittance = j(omega * 1e-12) * (1 - v(z)) / v(z)
+let z_capacitance_pf = imag(admittance) / omega * 1e12
+print z_capacitance_pf
 .endc
 .end

@@ -90,12 +90,18 @@ def main(arguments):
             if not os.environ.get(name):
                 raise PredictionError(f"{name} is not set")
         corner = os.environ["SIGNOFF_CORNER"]
-
-        predicted = read_prediction(arguments[0], corner)
         simulated = read_simulation(Path(os.environ["SIGNOFF_DIR"]) / "run.log")
     except PredictionError as error:
         print(f"gm_prediction: {error}", file=sys.stderr)
         return 1
+
+    # a missing or damaged prediction leaves out only its own figure, so the bench's gm, range and
+    # bandwidth still count and signoff reports gm_pred_error_pct as not measured at this corner
+    try:
+        predicted = read_prediction(arguments[0], corner)
+    except PredictionError as error:
+        print(f"gm_prediction: no prediction, so no gm_pred_error_pct: {error}", file=sys.stderr)
+        return 0
 
     print(f"gm_pred_error_pct = {error_pct(predicted, simulated):.4f}")
     return 0

@@ -290,6 +290,48 @@ runs after extraction. SG13G2 has no layout yet.
      - medium
      - The bias chain is solved with the well current of every copy.
      - The report's wells_pa column and the gm checks.
+   * - DR26
+     - The buffer's wells on z share the current that the gm bandwidth row
+       counts. Ten 10/8 bulk-driven units on z (pair and replica) gave z
+       0.58 to 1.02 pF of its own at 10 kHz, so the current into 1 pF never
+       came within 3 dB of gm at three 0.5 V corners.
+     - high
+     - ``necova size`` predicts the admittance on z from an AC run of the
+       buffer and the OTA's output drains at every corner, adds the kit's
+       wiring allowance (40 fF) and reads the gm bandwidth as the gm bench
+       does. The record holds 160 um² of bulk-driven gate on z.
+     - gm_bandwidth and z_capacitance at every corner;
+       ``tests/test_follower_model.py`` (bandwidth against the bench within
+       15%) and ``tests/test_z_capacitance.py`` (one 10/8 unit, AC against a
+       transient run).
+   * - DR27, DR32
+     - In feedback the first record's pair rested 44 mV apart at fs, 85 °C,
+       0.8 V, from the DTMOS pfet mirror's copy error and 2.7 nA from the
+       forward-biased wells on z, and the follower slope fell to 0.737.
+     - high
+     - The tool solves the rest of the feedback connection with every copy
+       error and the wells' current, takes the slope over the bench's 5 mV
+       windows there with the 3σ offsets, and prints gm over the total
+       conductance on z. The record raises vcm at the hot corners (clamp
+       0.42/8) and narrows the wells on z, which cuts their forward current.
+     - follower_gain at every corner; ``tests/test_follower_model.py``
+       (0.746 predicted against 0.736 simulated, 4.68 against 4.80 nS on z).
+   * - DR30
+     - Between the table's grid sizes the binned SKY130 models are far from
+       the blend of their neighbours (+31% in I_D at 7/1.5).
+     - medium
+     - On SKY130 a lookup off the grid is refused. The pfet grid holds
+       W = 7 um as well.
+     - ``tests/test_grid_sizes.py``.
+   * - DR31, DR35
+     - The z budget leaves the buffer's matching to the area that fits on z,
+       and the plan gave two sizes for the replica.
+     - high
+     - The replica is its own device (2/16, two units at 2/3 of the pair's
+       units and 1 nA), and the buffer's 3σ follows from the pair's area on
+       z (19.5 mV at tt, 27 °C for 2/16, three units). The bands and the
+       reference's margin are predicted with it.
+     - vcm_band and vcm_spread checks of ``necova size``, follower_gain_mc.
    * - R2-1
      - With w fed back to n and p held at vcm, as in a VDBA filter, z and w
        rest at vcm, yet the gm and buffer_gain rows hold z at 0.25 V and
@@ -309,3 +351,55 @@ runs after extraction. SG13G2 has no layout yet.
        buffer_gain_at_vcm, z_gain_at_vcm and follower_gain at every corner.
        gm_at_vcm and buffer_gain_at_vcm are met on both kits; the least
        z_gain_at_vcm is 10.2 on SKY130 (fs, 85 °C, 0.5 V).
+
+SKY130 records
+--------------
+
+The first SKY130 record failed follower_gain and gm_bandwidth on the schematic.
+Each trial below was run through signoff's benches on the schematic at the 22
+corners (``signoff sim`` of follower and gm, no mismatch) and, from the fourth
+on, through ``necova predict``. Sizes are W/L in um with the unit count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Change
+     - Benches
+     - Prediction
+   * - first record: buffer pair and replica 10/8, five units each, pfet
+       mirror 10/4, clamp 1/8
+     - follower 0.737 (fs, 85 °C, 0.8 V); no gm pass band at three 0.5 V
+       corners; z 0.58 to 1.02 pF
+     - follower 0.746 without mismatch; no pass band at the same corners
+   * - buffer pair 2/16 with three units, replica 2/16 at 1 nA
+     - gm bandwidth at least 13.4 kHz; follower 0.719
+     - not run
+   * - the same with a narrower pfet mirror (1/8, 2/8, 5/16, 5/8)
+     - follower 0.79 to 0.82 at fs, 85 °C, 0.8 V, where the wells still
+       inject 2 nA with their sources 0.33 to 0.38 V above z
+     - not run
+   * - clamp 0.42/16, which lifts vcm at the hot fast corners from 0.31 to
+       0.39 V, and the replica at two units
+     - every row met; follower 0.912 (fs, 85 °C, 0.5 V)
+     - follower 0.789 with the 3σ offsets (z within 2 U_T of vdd), buffer
+       bandwidth 1.6 times the crossover, pfet mirror diode headroom 21 mV
+   * - replica at 3 nA (three units, copy 4 against sink 3)
+     - no gm pass band at ss and sf, -40 °C, 0.5 V (z 0.43 pF)
+     - the same
+   * - clamp 0.42/8, pair 5/2 with four units, pfet mirror 5/8, Miller
+       capacitor 0.32 pF
+     - every row met; follower 0.930
+     - all but the mirror diode's headroom (57.6 against 60.3 mV) and vcm
+       2.7 mV inside its band at fs, 85 °C, 0.5 V
+   * - pfet mirror 7/8, which needs the W = 7 um column of the tables
+     - every row met; follower 0.930
+     - only the area fails, 12235 um² against 8000 um², most of it in the
+       32 bias pfet units of 5/16
+   * - bias pfet unit 5/8
+     - gm 273 nA/V at fs, 85 °C, 0.8 V, above the row
+     - supply current and gm fail at the hot fast corners
+   * - bias pfet unit 2/8, then the search (its mirror step takes 10/8)
+     - every row met, follower 0.922 (fs, 85 °C, 0.8 V), gm bandwidth at
+       least 12.3 kHz
+     - every constraint met; the record

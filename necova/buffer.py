@@ -27,6 +27,8 @@ class Setting:
     bias_v: float
     nfet_gate_v: float
     vcm: float
+    load_v: float = 0.0      # gate of the OTA's nfet output on z
+    mirror_v: float = 0.0    # gate and well of its pfet output on z
 
 
 @dataclass(frozen=True)
@@ -42,6 +44,18 @@ class Response:
     crossings: tuple         # resting levels of the open-loop sweep, up and down
     pnp_bias: np.ndarray
     pnp_gain: np.ndarray
+    admittance: np.ndarray = None      # complex current into the buffer from z, per volt, z at vcm
+    admittance_mid: np.ndarray = None  # the same with z at mid-rail
+    drains_mid: np.ndarray = None      # into the OTA's two output drains on z, z at mid-rail
+
+    def admittance_at(self, frequency, level="vcm"):
+        """Admittance on z from the buffer, and at mid-rail from the OTA's drains too, at any frequency."""
+        values = self.admittance if level == "vcm" else self.admittance_mid + self.drains_mid
+        if values is None:
+            raise BufferError("the response holds no admittance on z")
+        axis = np.log(self.frequency)
+        where = np.log(np.asarray(frequency, dtype=float))
+        return np.interp(where, axis, values.real) + 1j * np.interp(where, axis, values.imag)
 
     def at(self, vector, level):
         values = self.nodes[vector] if vector in self.nodes else getattr(self, vector)
@@ -58,14 +72,6 @@ class Response:
             return self.gain(low, high)
         return min(self.gain(start, start + span) for start in starts)
 
-    def z_for(self, w_level):
-        """z at which w rests at w_level."""
-        rising = np.maximum.accumulate(self.w)
-        if not rising[0] <= w_level <= rising[-1]:
-            raise BufferError(f"w = {w_level:.4g} V is outside the buffer's output range {rising[0]:.4g} to "
-                              f"{rising[-1]:.4g} V")
-        return float(np.interp(w_level, rising + np.arange(len(rising)) * 1e-12, self.z))
-
 
 def subcircuit(kit, design):
     """The buffer of the block with the well of its w-side device on a pin of its own, x."""
@@ -80,6 +86,16 @@ def subcircuit(kit, design):
                      f"{kit.instance_parameters(device.width_um, device.length_um)}")
     lines.append(f"cmiller b1 w {design.miller_pf:g}p")
     lines.append(".ends buffer")
+
+    # the OTA's two outputs on z with their gates held, for z's own admittance
+    lines.append(".subckt drains vdd z da pm")
+    for device in design.devices():
+        if device.name in ("nza", "pmz") or device.name.startswith(("nza", "pmz")) and device.name[3:].isdigit():
+            terminals = ["0" if net == "vss" else net for net in device.terminals]
+            model = kit.device(device.role).model
+            lines.append(f"x{device.name} {' '.join(terminals)} {model} "
+                         f"{kit.instance_parameters(device.width_um, device.length_um)}")
+    lines.append(".ends drains")
     return lines
 
 
@@ -99,6 +115,8 @@ def deck(kit, design, process, settings):
              "xclosed vdd bp ibias z w w buffer",
              "vsupo vddo 0 0.5", "vbpo bpo 0 0.3", "vnbo ibiaso 0 0.3", "vzo zo 0 0.25", "vx x 0 0",
              "xopen vddo bpo ibiaso zo wo x buffer",
+             "vsupd vddd 0 0.5", "vzd zd 0 0.25 ac 1", "vda da 0 0.2", "vpm pm 0 0.3",
+             "xdrains vddd zd da pm drains",
              "ve e 0 0", "vb b 0 0", "vc c 0 0",
              f"xq {pnp.format(collector='c', base='b', emitter='e')}",
              ".control", "set units=degrees"]
@@ -107,14 +125,23 @@ def deck(kit, design, process, settings):
         lines += [f"option temp={setting.temperature_c:g}", "option gmin=1e-12"]
         for source, value in (("vsup", setting.vdd), ("vsupo", setting.vdd), ("vbp", setting.bias_v),
                               ("vbpo", setting.bias_v), ("vnb", setting.nfet_gate_v),
-                              ("vnbo", setting.nfet_gate_v), ("vzo", setting.vcm)):
+                              ("vnbo", setting.nfet_gate_v), ("vzo", setting.vcm), ("vsupd", setting.vdd),
+                              ("vzd", setting.vdd / 2), ("vda", setting.load_v),
+                              ("vpm", setting.vdd - setting.mirror_v)):
             lines.append(f"alter {source} dc={value:.6f}")
         lines += [f"dc vz 0 {setting.vdd:.6f} {STEP}",
                   f"wrdata {label}_dc.txt v(w) i(vsup) i(vz) i(vbp) {' '.join(f'v(xclosed.{node})' for node in NODES)}",
                   f"alter vz dc={setting.vcm:.6f}",
                   "ac dec 20 0.1 1meg",
                   "let magnitude = mag(v(w))", "let phase = ph(v(w))",
-                  f"wrdata {label}_ac.txt magnitude phase",
+                  # a source's current is positive into its own positive pin, so the buffer draws -i(vz)
+                  "let into_real = -real(i(vz))", "let into_imag = -imag(i(vz))",
+                  f"wrdata {label}_ac.txt magnitude phase into_real into_imag",
+                  f"alter vz dc={setting.vdd / 2:.6f}",
+                  "ac dec 20 0.1 1meg",
+                  "let into_real = -real(i(vz))", "let into_imag = -imag(i(vz))",
+                  "let drains_real = -real(i(vzd))", "let drains_imag = -imag(i(vzd))",
+                  f"wrdata {label}_mid.txt into_real into_imag drains_real drains_imag",
                   f"dc vx 0 {setting.vdd:.6f} {STEP}", f"wrdata {label}_up.txt v(wo)",
                   f"dc vx {setting.vdd:.6f} 0 -{STEP}", f"wrdata {label}_down.txt v(wo)",
                   # the pnp's base current is far below gmin times V_EB at these biases
@@ -160,7 +187,10 @@ def resting_levels(sweep, output):
 def read(folder, setting):
     folder = Path(folder)
     z, (w, supply, z_current, bias_current, *nodes) = columns(folder / f"{setting.label}_dc.txt", 4 + len(NODES))
-    frequency, (magnitude, phase) = columns(folder / f"{setting.label}_ac.txt", 2)
+    frequency, (magnitude, phase, into_real, into_imag) = columns(folder / f"{setting.label}_ac.txt", 4)
+    mid_frequency, (mid_real, mid_imag, drains_real, drains_imag) = columns(folder / f"{setting.label}_mid.txt", 4)
+    if len(mid_frequency) != len(frequency) or not np.allclose(mid_frequency, frequency):
+        raise BufferError(f"{folder}: the two AC runs of {setting.label} have different frequencies")
     up_x, (up_w,) = columns(folder / f"{setting.label}_up.txt", 1)
     down_x, (down_w,) = columns(folder / f"{setting.label}_down.txt", 1)
     bias, (collector, base) = columns(folder / f"{setting.label}_pnp.txt", 2)
@@ -170,7 +200,7 @@ def read(folder, setting):
                                  resting_levels(up_x, up_w) + resting_levels(down_x, down_w))))
     transfer = magnitude * np.exp(1j * np.radians(phase))
     return Response(z, w, -supply, z_current, bias_current, dict(zip(NODES, nodes)), frequency, transfer, crossings,
-                    bias, gain)
+                    bias, gain, into_real + 1j * into_imag, mid_real + 1j * mid_imag, drains_real + 1j * drains_imag)
 
 
 def characterise(kit, design, process, settings, folder):

@@ -1,5 +1,6 @@
 import argparse
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 from .circuit import CircuitError
@@ -90,6 +91,10 @@ def main(argv=None):
     predicting.add_argument("--out", default="build", help="build folder: tables are read from OUT/gmid")
     predicting.add_argument("--limits", help="limits file (default signoff/vdba_KIT.limits.toml)")
     predicting.add_argument("--jobs", type=int, default=0, help="worker processes (default: every core)")
+    predicting.add_argument("--between-grid-sizes", action="store_true",
+                            help="interpolate sizes that lie between the tables' grid sizes, which the kit "
+                                 "otherwise refuses (on SKY130 this erred by up to 31 %% in I_D)")
+    predicting.add_argument("--corner", action="append", help="predict only this corner, again for more")
     checking = commands.add_parser("check", help="the project's own layout checks")
     checks = checking.add_subparsers(dest="check", required=True)
     wells = checks.add_parser("wells", help="check that every pfet owns one n-well island, that DTMOS wells are "
@@ -205,9 +210,15 @@ def netlist_command(arguments):
 
 def predict_command(arguments):
     kit, limits, table = sizing_inputs(arguments)
+    if arguments.between_grid_sizes and kit.grid_sizes_only:
+        kit = replace(kit, grid_sizes_only=False)
+        table = Table(kit, Path(arguments.out) / "gmid")
+        print(f"necova: sizes between the {kit.name} grid sizes are interpolated, which erred by up to 31 % in "
+              f"I_D against ngspice", file=sys.stderr)
     design = read_record(arguments.record)
     folder = writable(Path(arguments.out) / "runs" / "predict" / kit.name)
-    corners, ledger, results = predict(kit, design, table, limits, folder, arguments.jobs or None)
+    corners, ledger, results = predict(kit, design, table, limits, folder, arguments.jobs or None,
+                                       only=set(arguments.corner) if arguments.corner else None)
     print(report(corners, ledger, results), end="")
     failures = ledger.failures()
     if failures:

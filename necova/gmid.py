@@ -271,11 +271,24 @@ class Table:
                  bracket(np.log(data[f"{role}.widths"]), math.log(width_um), "W", width_um, "um",
                          data[f"{role}.widths"]),
                  bracket(vds_values, vds, "V_DS", vds, "V", vds_values)]
+        if self.kit.grid_sizes_only:
+            self.refuse_off_grid(role, data, length_um, width_um)
         drain_factor = 1 - np.exp(-vds_values / thermal)
         return {quantity: interpolate(data[f"{role}.{tie}.{quantity}"][temperature_index], spots, drain_factor,
                                       1 - math.exp(-vds / thermal), normalized=quantity in NORMALIZED,
                                       logarithmic=quantity in LOGARITHMIC)
                 for quantity in QUANTITIES + ("gm_gate_tied",)}
+
+    def refuse_off_grid(self, role, data, length_um, width_um):
+        faults = []
+        for label, value, axis in (("L", length_um, "lengths"), ("W", width_um, "widths")):
+            grid = data[f"{role}.{axis}"]
+            if not np.any(np.isclose(grid, value, rtol=1e-6, atol=0)):
+                faults.append(f"{label} = {value:g} um is not one of the table {axis} "
+                              f"({', '.join(f'{size:g}' for size in grid)} um)")
+        if faults:
+            raise TableError(f"{self.kit.name} {role} {self.kit.device(role).model}: {' and '.join(faults)}; "
+                             f"the binned models are not interpolated between grid sizes")
 
     def lookup(self, role, process, temperature, tie, length_um, width_um, vgs, vds):
         """Interpolated point. V_GS and V_DS are magnitudes in the device's conducting sense (V_SG for a pfet)."""

@@ -62,6 +62,7 @@ class Vdba:
     # buffer
     buffer_tail_units: int
     buffer_pair: Size          # bulk-driven pfet pair, one device a side, wells on z and w
+    buffer_replica: Size       # bulk-driven replica diode setting vg, well on z, scaled from the pair by its current
     buffer_mirror: Size        # nfet mirror loading the pair
     buffer_output: Size        # nfet common-source stage driving w
     buffer_load_units: int     # DTMOS pfet copies loading w
@@ -119,7 +120,7 @@ class Vdba:
         repeat("nbw", "nfet", self.buffer_output, "w", "b1", "vss", "vss")
         repeat("pbl", "pfet", pfet, "w", "bp", "vdd", "bp", self.buffer_load_units)
         repeat("prs", "pfet", pfet, "rs", "bp", "vdd", "bp", self.replica_copy_units)
-        repeat("pbr", "pfet", self.buffer_pair, "vg", "vg", "rs", "z")
+        repeat("pbr", "pfet", self.buffer_replica, "vg", "vg", "rs", "z")
         repeat("nrg", "nfet", nfet, "vg", "ibias", "vss", "vss", self.replica_sink_units)
         return tuple(found)
 
@@ -366,8 +367,17 @@ class Block:
         down = self.ota(vin - step / 2, vin + step / 2, vz).z_current
         return (up - down) / (2 * step)
 
+    def transconductance_at(self, vp, vn, vz, step=1e-3):
+        """dIz/d(Vp - Vn) around inputs that stand apart, as they do at the follower's rest."""
+        up = self.ota(vp + step / 2, vn - step / 2, vz).z_current
+        down = self.ota(vp - step / 2, vn + step / 2, vz).z_current
+        return (up - down) / (2 * step)
+
     def output_conductance(self, vin, vz, step=1e-3):
-        return -(self.ota(vin, vin, vz + step / 2).z_current - self.ota(vin, vin, vz - step / 2).z_current) / step
+        return self.output_conductance_at(vin, vin, vz, step)
+
+    def output_conductance_at(self, vp, vn, vz, step=1e-3):
+        return -(self.ota(vp, vn, vz + step / 2).z_current - self.ota(vp, vn, vz - step / 2).z_current) / step
 
     # common-mode reference
 

@@ -10,16 +10,22 @@ import numpy as np
 
 from . import buffer as buffers
 from .equations import FitError, beta_sigma, fit, threshold_sigma
-from .predict import Devices, PredictionError
-from .sizing import Ledger, format_table, read_limits
+from .predict import Devices, PredictionError, bisect
+from .sizing import Ledger, SizingError, format_table, read_limits
 from .vdba import Block, DesignError, Size, Vdba
 
 Z_LOAD_F = 10e-12          # the follower rows hold 10 pF on z
 BANDWIDTH_LOAD_F = 1e-12   # the gm bandwidth row holds 1 pF on z
+Z_CAPACITANCE_HZ = 1e4
+AREA_LIMIT_UM2 = 8000.0    # the drawn block must meet the 10000 um2 row with the estimate's error
 SWING = 0.025              # z swings 25 mV either side of vcm
+SPAN = 0.005               # the follower bench's least slope is read over 5 mV windows
+EDGE = SWING - SPAN / 2    # centre of the outermost window
+WINDOWS = np.arange(-EDGE, EDGE + 1e-9, SPAN)
 OFFSET_AIM_V = 0.020
 SIGMAS = 3
 SLOPE_FACTOR_FLOOR = 1.0
+DIODE_HEADROOM_UT = 3      # V_DS left to the device that feeds a diode at the cold slow corner
 
 
 @dataclass(frozen=True)
@@ -166,34 +172,104 @@ def mirror_response(frequency, pole_a, pole_b, pole_mirror):
     return 0.5 / (1 + s / pole_a) + 0.5 / ((1 + s / pole_b) * (1 + s / pole_mirror))
 
 
-def bandwidth(gm, conductance, pole_list, capacitance=BANDWIDTH_LOAD_F):
-    corner = conductance / (2 * math.pi * capacitance)
-    frequency = np.logspace(math.log10(max(corner, 1e-3)) + 1, 8, 2000)
-    current = np.abs(gm * mirror_response(frequency, *pole_list) * (2j * math.pi * frequency * capacitance)
-                     / (2j * math.pi * frequency * capacitance + conductance))
-    below = np.nonzero(current < gm / math.sqrt(2))[0]
-    if not len(below):
-        return float(frequency[-1])
-    return float(frequency[below[0]])
+def bench_frequencies():
+    """The gm bench's AC grid, 20 points a decade from 10 mHz to 1 MHz."""
+    return 10.0 ** (np.arange(-2 * 20, 6 * 20 + 1) / 20)
 
 
-def peaking(gm, conductance, pole_list, response):
+def z_admittance(kit, response, frequency, level="mid"):
+    """Everything on z but the load: the buffer's wells, at mid-rail also the OTA's output drains, and the kit's
+    wiring allowance."""
+    frequency = np.asarray(frequency, dtype=float)
+    return response.admittance_at(frequency, level) + 2j * math.pi * frequency * kit.z_wiring_ff * 1e-15
+
+
+def z_capacitance(kit, response, frequency=Z_CAPACITANCE_HZ):
+    """z's own capacitance at mid-rail, in F."""
+    return float(z_admittance(kit, response, [frequency])[0].imag) / (2 * math.pi * frequency)
+
+
+def load_current(gm, pole_list, admittance, frequency, capacitance=BANDWIDTH_LOAD_F):
+    """|current into the load| over gm, with the rest of z's admittance sharing the OTA's current."""
+    load = 2j * math.pi * frequency * capacitance
+    return np.abs(mirror_response(frequency, *pole_list) * load / (load + admittance))
+
+
+def pass_band_edge(frequency, level, line=1 / math.sqrt(2)):
+    """The gm bench's reading: the first fall of level through line after its peak, interpolated in log f, or 0
+    where level never reaches line."""
+    peak = int(np.argmax(level))
+    if level[peak] < line:
+        return 0.0
+    index = peak
+    while index < len(level) - 1 and level[index + 1] >= line:
+        index += 1
+    if index == len(level) - 1:
+        return float(frequency[index])
+    fraction = (level[index] - line) / (level[index] - level[index + 1])
+    return float(frequency[index] * math.exp(fraction * math.log(frequency[index + 1] / frequency[index])))
+
+
+def bandwidth(kit, gm, pole_list, response):
+    frequency = bench_frequencies()
+    return pass_band_edge(frequency, load_current(gm, pole_list, z_admittance(kit, response, frequency), frequency))
+
+
+def peaking(kit, gm, conductance, pole_list, response):
+    """Closed-loop peak of the follower with 10 pF on z, z's own admittance at vcm and the OTA's output
+    conductance beside it."""
     frequency = response.frequency
-    ota = gm * mirror_response(frequency, *pole_list) / (2j * math.pi * frequency * Z_LOAD_F + conductance)
+    own = conductance + z_admittance(kit, response, frequency, "vcm")
+    ota = gm * mirror_response(frequency, *pole_list) / (2j * math.pi * frequency * Z_LOAD_F + own)
     loop = response.transfer * ota
     closed = np.abs(loop / (1 + loop))
     return 20 * math.log10(float(np.max(closed)) / float(closed[0]))
 
 
-def z_conductance(block, response, vin, vz, step=2e-3):
-    injected = (response.at("z_current", vz + step / 2) - response.at("z_current", vz - step / 2)) / step
-    return block.output_conductance(vin, vz) - injected
+@dataclass(frozen=True)
+class Rest:
+    """The feedback connection at rest: p at vp, n on w."""
+
+    vp: float
+    vz: float
+    w: float
 
 
-def follower_slope(block, response, level, vz):
-    gain = response.gain(vz - 0.0025, vz + 0.0025)
-    loop = gain * block.transconductance(level, vz) / z_conductance(block, response, level, vz)
-    return loop / (1 + loop)
+def rest(block, response, level, ota_shift=0.0, buffer_shift=0.0, points=41):
+    """z where the OTA's current out of z and the wells' current into it cancel, with w on n and the OTA and
+    buffer offsets added at p and at w."""
+    vp = level + ota_shift
+
+    def excess(vz):
+        w = response.at("w", vz) + buffer_shift
+        return block.ota(vp, w, vz).z_current + response.at("z_current", vz)
+
+    # the ends of the sweep can fall outside the tables, so the root is bracketed on a coarse grid first
+    grid = np.linspace(0.005, block.vdd - 0.005, points)
+    found = []
+    for vz in grid:
+        try:
+            found.append((float(vz), excess(float(vz))))
+        except PredictionError:
+            continue
+    for (low, f_low), (high, f_high) in zip(found, found[1:]):
+        if f_low > 0 >= f_high:
+            vz = bisect(excess, low, high, block.where("follower rest"), iterations=30)
+            return Rest(vp, vz, response.at("w", vz) + buffer_shift)
+    raise PredictionError(f"{block.where('follower rest')}: no level of z balances the OTA with p at {vp:.4g} V")
+
+
+def z_conductance(block, response, point, step=2e-3):
+    """Total DC conductance on z at a rest point: the OTA's outputs and every junction on z."""
+    injected = (response.at("z_current", point.vz + step / 2) - response.at("z_current", point.vz - step / 2)) / step
+    return block.output_conductance_at(point.vp, point.w, point.vz) - injected
+
+
+def follower_slope(block, response, level, ota_shift=0.0, buffer_shift=0.0, span=SPAN):
+    """dVw/dVp over span around level, each end solved at rest as the follower bench reads it."""
+    low = rest(block, response, level - span / 2, ota_shift, buffer_shift)
+    high = rest(block, response, level + span / 2, ota_shift, buffer_shift)
+    return (high.w - low.w) / span
 
 
 def evaluate(kit, design, corner, block, response, ledger, offset_corner, rows):
@@ -248,11 +324,12 @@ def evaluate(kit, design, corner, block, response, ledger, offset_corner, rows):
     ledger.add("gm_at_vcm", name, min(at_vcm) * (1 - spread["bias"]) * 1e9, minimum=low, note="z at vcm and ±25 mV")
     ledger.add("gm_at_vcm", name, max(at_vcm) * (1 + spread["bias"]) * 1e9, maximum=high, note="z at vcm and ±25 mV")
 
-    # bandwidth with 1 pF on z
-    conductance = block.output_conductance(vcm, vdd / 2)
-    pole_list = poles(block, vcm, vdd / 2)
-    figures["gm_bw_hz"] = bandwidth(block.transconductance(vcm, vdd / 2), conductance, pole_list)
-    ledger.add("gm_bandwidth", name, figures["gm_bw_hz"], minimum=rows["gm_bandwidth"].minimum)
+    # bandwidth with 1 pF on z, z's own admittance sharing the OTA's current
+    figures["z_capacitance_pf"] = z_capacitance(kit, response) * 1e12
+    figures["gm_bw_hz"] = bandwidth(kit, block.transconductance(vcm, vdd / 2), poles(block, vcm, vdd / 2), response)
+    ledger.add("gm_bandwidth", name, figures["gm_bw_hz"], minimum=rows["gm_bandwidth"].minimum,
+               note=f"z's own capacitance {figures['z_capacitance_pf']:.3f} pF at 10 kHz"
+               + ("" if figures["gm_bw_hz"] else "; the current into 1 pF never comes within 3 dB of gm"))
 
     # buffer
     figures["buffer_gain"] = response.gain(vdd / 2 - 0.01, vdd / 2 + 0.01)
@@ -264,44 +341,45 @@ def evaluate(kit, design, corner, block, response, ledger, offset_corner, rows):
     ledger.add("buffer_gain_at_vcm", name, figures["buffer_gain_vcm"], minimum=0.9,
                note="z over vcm ±25 mV widened by the 3 sigma of the reference and buffer")
 
-    # follower in its own feedback connection, offsets in all four signs
-    # the offsets move z and w away from the pair's level, which stays at p
-    slopes = []
+    # follower in its own feedback connection, solved at rest with every copy error and well current on z,
+    # the reference moved by its spread and the offsets in all four signs
+    slopes, rests = [], []
     for shift in (-spread["vcm"], spread["vcm"]):
-        for swing in (-SWING, 0.0, SWING):
+        for swing in (-EDGE, 0.0, EDGE):
             level = vcm + shift + swing
-            try:
-                mean = systematic_offset(block, level)
-            except PredictionError:
-                mean = 0.0
             for ota_shift in (-spread["ota"], spread["ota"]):
                 for buffer_shift in (-spread["buffer"], spread["buffer"]):
                     try:
-                        vz = response.z_for(level + mean + ota_shift - buffer_shift)
-                        slopes.append(follower_slope(block, response, level, vz))
+                        slopes.append(follower_slope(block, response, level, ota_shift, buffer_shift))
+                        if swing:
+                            rests.append(rest(block, response, level, ota_shift, buffer_shift).vz)
                     except (buffers.BufferError, PredictionError):
                         slopes.append(0.0)
+                        rests.append(math.nan)
     figures["follower_gain"] = min(slopes)
     ledger.add("follower_gain", name, min(slopes), minimum=0.9, note="3 sigma of OTA, buffer and reference")
-    rests = []
-    for sign_a in (-1, 1):
-        for sign_b in (-1, 1):
-            for swing in (-SWING, SWING):
-                try:
-                    rests.append(response.z_for(vcm + sign_a * spread["ota"] + sign_b * spread["buffer"] + swing))
-                except buffers.BufferError:
-                    rests.append(math.nan)
     figures.update(z_low=min(rests), z_high=max(rests))
-    rest = response.z_for(vcm)
-    figures["crossover_hz"] = block.transconductance(vcm, rest) / (2 * math.pi * Z_LOAD_F)
+
+    # the nominal rest: how far apart the pair stands, and gm over everything that loads z there
+    try:
+        at_rest = rest(block, response, vcm)
+    except PredictionError as error:
+        ledger.add("follower_rest", name, 0.0, minimum=1.0, note=str(error))
+        return figures
+    gm_rest = block.transconductance_at(at_rest.vp, at_rest.w, at_rest.vz)
+    conductance = z_conductance(block, response, at_rest)
+    figures.update(z_rest=at_rest.vz, pair_apart_mv=(at_rest.w - at_rest.vp) * 1e3, gm_rest_nav=gm_rest * 1e9,
+                   z_conductance_ns=conductance * 1e9, gm_over_gz=gm_rest / conductance,
+                   follower_nominal=min(follower_slope(block, response, vcm + centre) for centre in WINDOWS))
+    figures["crossover_hz"] = gm_rest / (2 * math.pi * Z_LOAD_F)
     magnitude = np.abs(response.transfer)
     below = np.nonzero(magnitude < magnitude[0] / math.sqrt(2))[0]
     figures["buffer_bw_hz"] = float(response.frequency[below[0]]) if len(below) else float(response.frequency[-1])
     ledger.add("buffer_bandwidth", name, figures["buffer_bw_hz"] / figures["crossover_hz"], minimum=3.0,
                note="buffer closed-loop bandwidth over the loop's crossover with 10 pF on z")
-    figures["follower_peaking_db"] = peaking(block.transconductance(vcm, rest),
-                                             z_conductance(block, response, vcm, rest), poles(block, vcm, rest),
-                                             response)
+    figures["follower_peaking_db"] = peaking(
+        kit, gm_rest, block.output_conductance_at(at_rest.vp, at_rest.w, at_rest.vz),
+        poles(block, vcm, at_rest.vz), response)
     ledger.add("follower_peaking", name, figures["follower_peaking_db"], maximum=1.0, note="10 pF on z")
 
     # offset of the transconductor, z held at mid-rail
@@ -333,7 +411,7 @@ def evaluate(kit, design, corner, block, response, ledger, offset_corner, rows):
     # every diode fits the supply
     for device, vgs in (("nbd", chain.vgs_bias), ("pbd", chain.vsg_bias), ("nla", ota.load_v[0]),
                         ("pmd", ota.mirror_vsg)):
-        ledger.add("diode_fit", name, vdd - vgs, minimum=3 * block.devices.thermal, device=device,
+        ledger.add("diode_fit", name, vdd - vgs, minimum=DIODE_HEADROOM_UT * block.devices.thermal, device=device,
                    note="headroom left to the device that feeds it")
 
     # one resting state of the buffer
@@ -418,9 +496,14 @@ def settings(blocks, corners):
     for corner in corners:
         block = blocks[corner.name]
         vcm = block.reference()[0]
+        try:
+            ota = block.ota(vcm, vcm, corner.vdd / 2)
+            load_v, mirror_v = ota.load_v[0], ota.mirror_vsg
+        except PredictionError:
+            load_v, mirror_v = block.chain.vgs_bias, block.chain.vsg_bias
         found.setdefault(corner.process, []).append(buffers.Setting(
             corner.name, corner.temperature_c, corner.vdd, corner.vdd - block.chain.vsg_bias,
-            block.chain.vgs_bias, vcm))
+            block.chain.vgs_bias, vcm, load_v, mirror_v))
     return found
 
 
@@ -446,10 +529,15 @@ def evaluate_one(arguments):
     return figures, ledger.checks
 
 
-def predict(kit, design, table, limits, folder, jobs=None):
-    """Every row as the tool predicts it at every corner of the limits file. Returns the ledger of checks
-    and the figures by corner."""
+def predict(kit, design, table, limits, folder, jobs=None, only=None):
+    """Every row as the tool predicts it at every corner of the limits file, or at the corners named in only.
+    Returns the corners, the ledger of checks and the figures by corner."""
     corners, rows = read_limits(limits)
+    if only is not None:
+        unknown = sorted(set(only) - {corner.name for corner in corners})
+        if unknown:
+            raise SizingError(f"{limits} has no corner {', '.join(unknown)}")
+        corners = [corner for corner in corners if corner.name in only]
     jobs = jobs or max(1, len(os.sched_getaffinity(0)))
     blocks = blocks_for(design, table, corners)
     responses = characterise(kit, design, blocks, corners, folder, jobs)
@@ -462,6 +550,8 @@ def predict(kit, design, table, limits, folder, jobs=None):
     for corner, (figures, checks) in zip(corners, outcomes):
         results[corner.name] = figures
         ledger.checks.extend(checks)
+    ledger.add("area", "every corner", area_estimate(kit, design), maximum=AREA_LIMIT_UM2,
+               note="estimated drawn area in um2, which leaves the 10000 um2 row room for the estimate's error")
     return corners, ledger, results
 
 
@@ -558,6 +648,14 @@ def row_window(block, targets, seed):
         low -= targets.step
     while high + targets.step <= block.vdd and level_ok(block, high + targets.step, targets):
         high += targets.step
+
+    # each edge to an eighth of the step, so a reference near the edge is not judged on the coarse grid
+    for split in (2, 4, 8):
+        step = targets.step / split
+        if low - step >= 0 and level_ok(block, low - step, targets):
+            low -= step
+        if high + step <= block.vdd and level_ok(block, high + step, targets):
+            high += step
     return low, high
 
 
@@ -743,7 +841,7 @@ def size(kit, table, limits, start, folder, report=print, jobs=None):
                f"{best[0][0]} of {len(extremes)} corners, the narrowest {best[0][1]} mV")
     design = centre_tail(design)
 
-    # pfet mirror: the least systematic offset that leaves its nfet feed 4 U_T at every corner
+    # pfet mirror: the least systematic offset that leaves its nfet feed the diode headroom at every corner
     found = row_windows(design, table, corners, targets_for(design), jobs)
     levels = {name: (sum(value) / 2 if value else None) for name, value in found.items()}
     best = None
@@ -754,7 +852,7 @@ def size(kit, table, limits, start, folder, report=print, jobs=None):
                                            for corner in corners], jobs)
         worst_offset = max(value[0] for value in outcome)
         headroom = min(value[1] for value in outcome)
-        score = (headroom >= 4, -round(worst_offset * 1e4))
+        score = (headroom >= DIODE_HEADROOM_UT, -round(worst_offset * 1e4))
         if best is None or score > best[0]:
             best = (score, option, worst_offset, headroom)
     _, option, worst_offset, headroom = best
@@ -800,10 +898,13 @@ def size(kit, table, limits, start, folder, report=print, jobs=None):
 REPORT_COLUMNS = [
     ("corner", None, "{}"), ("gm_nav", "gm_nav", "{:.1f}"), ("gm_vcm", "gm_vcm_nav", "{:.1f}"),
     ("idd_na", "supply_na", "{:.1f}"), ("ota_3s_mv", "ota_3sigma", "{:.1f}", 1e3),
-    ("ota_mv", "offset_worst_mv", "{:.1f}"), ("buf_3s_mv", "buffer_3sigma", "{:.1f}", 1e3), ("buf_mv", "buffer_worst_mv", "{:.1f}"),
-    ("bw_khz", "gm_bw_hz", "{:.1f}", 1e-3), ("buf_gain", "buffer_gain", "{:.3f}"),
+    ("ota_mv", "offset_worst_mv", "{:.1f}"), ("buf_3s_mv", "buffer_3sigma", "{:.1f}", 1e3),
+    ("buf_mv", "buffer_worst_mv", "{:.1f}"), ("z_pf", "z_capacitance_pf", "{:.3f}"), ("bw_khz", "gm_bw_hz", "{:.1f}", 1e-3),
+    ("buf_gain", "buffer_gain", "{:.3f}"),
     ("buf_gain_vcm", "buffer_gain_vcm", "{:.3f}"), ("buf_bw_khz", "buffer_bw_hz", "{:.1f}", 1e-3),
-    ("cross_khz", "crossover_hz", "{:.2f}", 1e-3), ("follow", "follower_gain", "{:.3f}"),
+    ("cross_khz", "crossover_hz", "{:.2f}", 1e-3), ("apart_mv", "pair_apart_mv", "{:.1f}"),
+    ("gm_gz", "gm_over_gz", "{:.1f}"), ("slope", "follower_nominal", "{:.3f}"),
+    ("follow", "follower_gain", "{:.3f}"),
     ("peak_db", "follower_peaking_db", "{:.2f}"), ("vcm", "vcm", "{:.3f}"), ("band", None, "{}"),
     ("z_rest", None, "{}"), ("wells_pa", "wells_pa", "{:.0f}"), ("pnp_pa", "pnp_na", "{:.0f}", 1e3),
 ]
@@ -861,7 +962,9 @@ def leakage_rows(corners, results):
 def report(corners, ledger, results):
     lines = ["Predicted rows at every corner. ota_mv and buf_mv are |mean| + 3 sigma of each offset, band is the",
              "range of vcm at which the table-only rows hold, and z_rest the span of z in feedback with the swing",
-             "and the offsets.", ""]
+             "and the offsets. z_pf is z's own capacitance at 10 kHz with the wiring allowance, apart_mv how far",
+             "w rests from p in feedback, gm_gz gm over the total conductance on z there, slope the follower's",
+             "least slope without mismatch and follow the same with the 3 sigma offsets.", ""]
     header, rows = report_rows(corners, results)
     lines += [format_table(header, rows), "", "V_DS over U_T at vcm, z at mid-rail (printed, not gated)", ""]
     header, rows = margins_rows(corners, results)
@@ -910,17 +1013,35 @@ def goals(corners, results):
             ("area estimate", area, GOALS["area_um2"], 1, "um2")]
 
 
+PACKING = 1.6              # outline over the summed islands: rows, buses and the space between them
+STRIP_UM = 0.5             # diffusion strip with its contact column beside each gate
+GATE_END_UM = 0.3          # diffusion and poly past each end of the gate
+
+
+def island_area(kit, role, size, units):
+    """One well island of DTMOS units, or one nfet with its taps, grown by half the well spacing on each side."""
+    length = units * (size.length_um + STRIP_UM) + STRIP_UM
+    height = size.width_um + 2 * GATE_END_UM
+    if role == "pfet":
+        grow = 2 * kit.well_enclosure_um + kit.well_spacing_um
+        return (length + STRIP_UM + grow) * (height + grow)
+    return (length + STRIP_UM) * (height + STRIP_UM)
+
+
 def area_estimate(kit, design):
-    """Rough area in um2: each transistor with its diffusion and spacing, a DTMOS unit with its own n-well,
-    the Miller capacitor at the kit's MIM density, and half as much again for routing."""
-    total = 0.0
+    """Drawn area in um2: the units of one device share their well island, except the input pair and its
+    dummies, which keep one each; the islands are packed with a stated overhead, and the Miller capacitor
+    sits above the transistors."""
+    devices = {}
     for device in design.devices():
-        if device.role == "pfet":
-            total += (device.width_um + 3.0) * (device.length_um + 3.0)
-        else:
-            total += (device.width_um + 1.2) * (device.length_um + 1.2)
-    total += design.miller_pf * 1e3 / kit.mim_density_ff_um2 + 10.0
-    return 1.5 * total
+        base = device.name.rstrip("0123456789")
+        key = device.name if base in ("pa", "pb") or device.name.startswith("pdummy") else base
+        role, size, count = devices.get(key, (device.role, device, 0))
+        devices[key] = (role, size, count + 1)
+    islands = sum(island_area(kit, role, Size(size.width_um, size.length_um), count)
+                  for role, size, count in devices.values())
+    capacitor = design.miller_pf * 1e3 / kit.mim_density_ff_um2
+    return max(PACKING * islands, capacitor)
 
 
 def csv_rows(corners, results):

@@ -52,8 +52,6 @@ def test_least_slope_reads_the_window():
     assert least_slope(sweep, output[::-1] * -1) == pytest.approx(0.8)
 
 
-@pytest.mark.xfail(strict=True, reason="the tool takes gm at balanced inputs and leaves the wells' DC current on z "
-                                      "out of the follower's rest point (tests/misses)")
 def test_follower_prediction_against_ngspice(tmp_path):
     """fs, 85 C, 0.8 V on SKY130: the predicted slope carries the 3 sigma offsets against it, so it must not
     lie above the nominal simulation."""
@@ -70,7 +68,8 @@ def test_follower_prediction_against_ngspice(tmp_path):
     assert figure <= simulated + 0.01
 
 
-@pytest.mark.xfail(strict=True, reason="the tool leaves the buffer's input admittance on z out (tests/misses)")
+@pytest.mark.xfail(strict=True, reason="the current into 1 pF peaks at 0.735 of gm, so the predicted edge moves "
+                                      "steeply with the wiring allowance and the mirror poles (tests/misses)")
 def test_gm_bandwidth_prediction_against_ngspice(tmp_path):
     """sf, -40 C, 0.5 V on SKY130: the current into 1 pF on z against gm_nav, as the gm bench reads it."""
     kit = load("sky130")

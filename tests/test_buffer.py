@@ -63,12 +63,23 @@ def test_a_touch_without_a_crossing_is_no_resting_level():
 
 # the buffer's curve
 
-def test_gain_and_the_z_for_a_w():
+def test_gain_of_the_curve():
     curve = response(0.01 + 0.95 * np.linspace(0, 0.5, 501))
     assert curve.gain(0.2, 0.3) == pytest.approx(0.95)
-    assert curve.z_for(0.01 + 0.95 * 0.2) == pytest.approx(0.2, abs=1e-6)
-    with pytest.raises(BufferError, match="outside the buffer's output range"):
-        curve.z_for(0.49)
+
+
+def test_admittance_between_frequencies_and_its_absence():
+    curve = response(np.linspace(0, 0.5, 11))
+    with pytest.raises(BufferError, match="no admittance on z"):
+        curve.admittance_at([5.0])
+    frequency = np.array([1.0, 10.0])
+    capacitance = 2j * np.pi * frequency * 0.2e-12
+    names = ("z", "w", "supply", "z_current", "bias_current", "nodes", "frequency", "transfer", "crossings", "pnp_bias",
+             "pnp_gain")
+    filled = Response(*[getattr(curve, name) for name in names], capacitance, capacitance, 1e-9 + 0 * capacitance)
+    # halfway in log f, the imaginary part of a capacitor's admittance is the mean of its two ends
+    assert filled.admittance_at([10 ** 0.5])[0].imag == pytest.approx(2 * np.pi * 5.5 * 0.2e-12)
+    assert filled.admittance_at([10.0], level="mid")[0] == pytest.approx(1e-9 + capacitance[1])
 
 
 @pytest.mark.parametrize("low, high", [(0.05, 0.15), (0.15, 0.05)])

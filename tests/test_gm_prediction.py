@@ -66,16 +66,31 @@ def test_error_figure(tmp_path, predicted, simulated, expected):
     assert figure(result) == pytest.approx(expected, abs=0.01)
 
 
-# refusals
+# a prediction that is missing or damaged drops only its own figure, and the bench keeps its others
 
-REFUSALS = {
-    "no csv argument": dict(arguments=[]),
+NO_PREDICTION = {
     "missing csv": dict(design=None),
     "no gm_nav column": dict(design="corner,process,gm\ntyp_27c_0v50,tt,148.308\n"),
     "gm_nav not a number": dict(design="corner,gm_nav\ntyp_27c_0v50,148.3x\n"),
     "gm_nav infinite": dict(design="corner,gm_nav\ntyp_27c_0v50,inf\n"),
     "missing corner": dict(design="corner,gm_nav\ntyp_27c_0v80,180.006\n"),
     "duplicated corner": dict(design="corner,gm_nav\ntyp_27c_0v50,148.308\ntyp_27c_0v50,148.308\n"),
+    "binary csv": dict(design="\x00\x01\x02"),
+}
+
+
+@pytest.mark.parametrize("case", NO_PREDICTION.values(), ids=NO_PREDICTION.keys())
+def test_no_prediction(tmp_path, case):
+    result = run_script(tmp_path, **case)
+    assert result.returncode == 0
+    assert "gm_pred_error_pct" not in result.stdout
+    assert "no prediction" in result.stderr
+
+
+# refusals
+
+REFUSALS = {
+    "no csv argument": dict(arguments=[]),
     "missing run.log": dict(log=None),
     "run.log without gm_nav": dict(log="No. of Data Rows : 401\nrange_mv = 4.3000000000e+01\n"),
     "differing gm_nav values": dict(log="gm_nav = 1.4738589171e+02\ngm_nav = 1.5000000000e+02\n"),

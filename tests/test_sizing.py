@@ -69,8 +69,14 @@ def hand_gm(design, table, with_pair_conductance):
 
 
 @pytest.mark.xfail(strict=True, reason="B I_T/(2 n U_T) leaves out the pair's g_ds against its diode load, "
-                                       "3 % at the record's pair")
-def test_gm_equals_the_hand_formula(design, table):
+                                       "3 % at the first record's 5/1 pair")
+def test_gm_equals_the_hand_formula(table):
+    predicted, hand = hand_gm(read_record(CASES / "vdba_sky130_first.toml"), table, with_pair_conductance=False)
+    assert predicted == pytest.approx(hand, rel=0.02)
+
+
+def test_gm_equals_the_hand_formula_at_the_starting_pair(design, table):
+    # the starting design's 5/2 pair has less g_ds against its load than the first record's 5/1
     predicted, hand = hand_gm(design, table, with_pair_conductance=False)
     assert predicted == pytest.approx(hand, rel=0.02)
 
@@ -84,11 +90,12 @@ def test_supply_is_the_sum_of_the_branch_currents(design, predicted):
     corners, _, results = predicted
     figures = results["typ_27c_0v50"]
     unit = 10e-9 * design.bias_output_units / design.bias_diode_units / design.pfet_diode_units
-    copies = (design.pfet_diode_units + design.tail_units + design.reference_copy_units + design.buffer_tail_units
-              + design.buffer_load_units + design.replica_copy_units)
-    # the replica copy is starved to its sink, and the transconductor's two output branches carry the tail
-    starved = design.replica_copy_units * unit - design.replica_sink_units * 1e-9
-    nominal = copies * unit - starved + design.tail_units * unit
+    copies = design.pfet_diode_units + design.tail_units + design.reference_copy_units
+    # the transconductor's two output branches carry the tail; the buffer's tail and replica copy run starved,
+    # so its current is the one its own ngspice characterisation draws
+    # the tail sits a few U_T below vdd, where the weak-inversion drain term takes its share
+    tail = design.tail_units * unit * (1 - math.exp(-figures["vds_ut"]["ptail"]))
+    nominal = (copies - design.tail_units) * unit + 2 * tail + figures["buffer_na"] * 1e-9
     assert figures["supply_na"] == pytest.approx(nominal * 1e9, rel=0.10)
 
 

@@ -111,7 +111,9 @@ def wells(tmp_path, kit, design, layout_design, capsys):
 def test_wells_check_passes_the_block(tmp_path, kit, design, capsys):
     status, output = wells(tmp_path, kit, design, design, capsys)
     assert status == 0, output.err
-    assert "50 DTMOS islands, 15 other islands, substrate ring closed" in output.out
+    pfets = [device for device in design.devices() if device.role == "pfet"]
+    tied = sum(device.body == device.gate for device in pfets)
+    assert f"{tied} DTMOS islands, {len(pfets) - tied} other islands, substrate ring closed" in output.out
 
 
 def test_wells_check_pairs_bulk_driven_units_in_either_order(tmp_path, kit, design, capsys):

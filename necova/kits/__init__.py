@@ -69,7 +69,11 @@ class Kit:
     mim_perimeter_ff_um: float = 0.0
     mim_model: str = ""        # plates in the order top, bottom
     mim_min_side_um: float = 2.0
+    z_wiring_ff: float = 0.0   # allowance for the wiring on the VDBA's z net
+    well_spacing_um: float = 0.0    # between n-wells of different nets
+    well_enclosure_um: float = 0.0  # n-well past p+ diffusion
     instance_words: str = ""   # written after W and L on every transistor instance
+    grid_sizes_only: bool = False   # tables are looked up only at their own W and L
 
     def rule(self, name):
         try:

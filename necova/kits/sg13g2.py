@@ -30,11 +30,12 @@ SIMULATION = Simulation(
 # the leakage of sg13_lv_nmos below their nanoampere branch currents
 VDBA_START = {
     "bias_nfet": (0.15, 80, 1), "bias_diode_units": 5, "bias_output_units": 2,
-    "bias_pfet": (1, 20, 1), "pfet_diode_units": 4,
+    "bias_pfet": (1, 10, 1), "pfet_diode_units": 4,
     "tail_units": 8, "pair": (5, 2, 2), "load": (1, 20, 1), "load_output": (1, 20, 1),
     "mirror": (5, 40, 1), "mirror_output": (5, 40, 1),
     "reference_copy_units": 6, "replica": (5, 10, 1), "reference_sink_units": 1, "clamp": (0.15, 80, 1),
-    "buffer_tail_units": 6, "buffer_pair": (10, 2, 2), "buffer_mirror": (1, 80, 1), "buffer_output": (0.5, 20, 1),
+    "buffer_tail_units": 6, "buffer_pair": (10, 2, 2), "buffer_replica": (10, 2, 2), "buffer_mirror": (1, 80, 1),
+    "buffer_output": (0.5, 20, 1),
     "buffer_load_units": 8, "replica_copy_units": 3, "replica_sink_units": 1, "miller_pf": 0.3,
 }
 
@@ -52,4 +53,8 @@ KIT = Kit(
     mim_perimeter_ff_um=0.04,
     mim_model="cap_cmim",
     mim_min_side_um=1.14,
+    z_wiring_ff=40.0,
+    # NW.b1 and NW.c of the kit's rule deck
+    well_spacing_um=1.8,
+    well_enclosure_um=0.31,
 )

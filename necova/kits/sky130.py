@@ -117,22 +117,24 @@ SIMULATION = Simulation(
     probe="@m.{instance}.m{model}[{name}]",
     operating_point={"gm": "gm", "gds": "gds", "gmb": "gmbs", "cgg": "cgg"},
     table_lengths_um={"pfet": (0.35, 0.5, 1, 2, 4, 8, 16), "nfet": (0.15, 0.5, 1, 2, 4, 8, 16)},
-    table_widths_um={"pfet": (0.42, 1, 2, 5, 10), "nfet": (0.42, 1, 2, 5, 10)},
+    table_widths_um={"pfet": (0.42, 1, 2, 5, 7, 10), "nfet": (0.42, 1, 2, 5, 10)},
     diffusion_um=0.29,
     surface_potential_v=0.85,
     pnp="{collector} {base} {emitter} sky130_fd_pr__pnp_05v5_W0p68L0p68",
 )
 
 # where the sizing tool starts its search, in unit counts and (W, L, units) in um; the values came from
-# earlier runs of the tool over wider option lists and from ngspice scans of the buffer's bandwidth
+# signoff's benches on the schematic at every corner and the tool's predictions of each trial, recorded in
+# doc/design_review.rst
 VDBA_START = {
     "bias_nfet": (2, 16, 1), "bias_diode_units": 10, "bias_output_units": 4,
-    "bias_pfet": (5, 16, 1), "pfet_diode_units": 4,
-    "tail_units": 10, "pair": (5, 1, 4), "load": (10, 4, 3), "load_output": (10, 4, 3),
-    "mirror": (10, 4, 1), "mirror_output": (10, 4, 1),
-    "reference_copy_units": 2, "replica": (10, 8, 4), "reference_sink_units": 1, "clamp": (1, 8, 1),
-    "buffer_tail_units": 6, "buffer_pair": (10, 8, 5), "buffer_mirror": (10, 8, 2), "buffer_output": (10, 4, 4),
-    "buffer_load_units": 8, "replica_copy_units": 4, "replica_sink_units": 3, "miller_pf": 0.4,
+    "bias_pfet": (2, 8, 1), "pfet_diode_units": 4,
+    "tail_units": 10, "pair": (5, 2, 4), "load": (10, 4, 3), "load_output": (10, 4, 3),
+    "mirror": (7, 8, 1), "mirror_output": (7, 8, 1),
+    "reference_copy_units": 2, "replica": (10, 8, 4), "reference_sink_units": 1, "clamp": (0.42, 8, 1),
+    "buffer_tail_units": 6, "buffer_pair": (2, 16, 3), "buffer_replica": (2, 16, 2), "buffer_mirror": (10, 8, 2),
+    "buffer_output": (10, 4, 4), "buffer_load_units": 8, "replica_copy_units": 2, "replica_sink_units": 1,
+    "miller_pf": 0.32,
 }
 
 KIT = Kit(
@@ -149,4 +151,10 @@ KIT = Kit(
     mim_perimeter_ff_um=0.15,
     mim_model="sky130_fd_pr__cap_mim_m3_1",
     instance_words="nf=1",
+    z_wiring_ff=40.0,
+    well_spacing_um=RULES["nwell.2a"].value_um,
+    well_enclosure_um=RULES["difftap.8"].value_um,
+    # the models are binned in W and L, so between the table sizes I_D is far from the blend of its
+    # neighbours (+31 % at W/L = 7/1.5 um); lookups stay on the grid
+    grid_sizes_only=True,
 )

@@ -29,7 +29,7 @@ Ports p, n, tail, da, db and vdd are labelled on metal 2 buses, vss on the metal
 
 ### VDBA operating point in feedback
 
-In a VDBA filter w is fed back to an input (n) while p is held at vcm, so z and w rest at vcm and not at mid-rail. On SKY130 in sf at -40 °C and 0.5 V the band of vcm in which the rows hold is only 0.095 to 0.150 V (the sizing report of this commit), while the z output needs a few U_T above vss. The sizing tool therefore predicts gm with z at vcm and ±25 mV, and the follower slope in the block's own feedback connection with the 3σ offsets, at every corner, and the benches gm_vcm, buffer_vcm, follower and startup measure the same at the vcm level (see Netlists and benches).
+In a VDBA filter w is fed back to an input (n) while p is held at vcm, so z and w rest at vcm and not at mid-rail. On SKY130 in sf at -40 °C and 0.5 V the band of vcm in which the rows hold is only 0.101 to 0.135 V (the sizing report of this commit), while the z output needs a few U_T above vss. The sizing tool therefore predicts gm with z at vcm and ±25 mV, and the follower slope in the block's own feedback connection with the 3σ offsets, at every corner, and the benches gm_vcm, buffer_vcm, follower and startup measure the same at the vcm level (see Netlists and benches).
 
 ## gm/ID tables
 
@@ -39,7 +39,7 @@ In a VDBA filter w is fed back to an input (n) while p is held at vcm, so z and 
 |---|---|---|
 | Devices | pfet_01v8_lvt, nfet_01v8_lvt | sg13_lv_pmos, sg13_lv_nmos |
 | L (um) | 0.35 (nfet 0.15), 0.5, 1, 2, 4, 8, 16 | 0.13, 0.5, 1, 2, 5, 10, 20, 40, 80 |
-| W (um) | 0.42, 1, 2, 5, 10 | 0.15, 0.5, 1, 2, 5, 10 |
+| W (um) | 0.42, 1, 2, 5, 10 (pfet also 7) | 0.15, 0.5, 1, 2, 5, 10 |
 | Body | at the source, or on the gate (DTMOS) | as SKY130 |
 | V_GS | -0.3 V to 0.8 V in 5 mV steps | as SKY130 |
 | V_DS | 1, 2, 3, 4 and 6 U_T, then 0.2 V to 0.8 V in 0.1 V steps | as SKY130 |
@@ -47,7 +47,7 @@ In a VDBA filter w is fed back to an input (n) while p is held at vcm, so z and 
 
 Voltages and currents are magnitudes in the device's conducting sense, so a pfet's V_GS is its V_SG and its I_D flows out of the drain. Each point holds I_D at the drain terminal, g_m, g_ds, g_mb, C_gg and the body current I_B, which is positive in the direction a forward-biased source junction drives it (into an nfet's body, out of a pfet's well). SKY130 instances carry their junction areas and perimeters, because the kit's models leave them at zero. SG13G2 instances take W and L in metres, the kit's wrapper computes their junctions, and each run folder holds a copy of the kit's `.spiceinit`. The SG13G2 models are stated valid up to L = 10 um. The longer points are there for the long, narrow nfets of nanoampere mirrors and rely on PSP outside its fitted range.
 
-`necova.gmid.Table` interpolates I_D, g_m/I_D and the gate-tied transconductance dI_D/dV_G at a device, corner, temperature, body tie, L, W, V_GS and V_DS. The gate-tied transconductance is the derivative of the swept I_D, so with the body on the gate it contains g_mb as well. Interpolation is multilinear in log L, log W, V_DS and V_GS. Currents and transconductances are divided by 1 - exp(-V_DS/U_T) and interpolated through their logarithm, which keeps the few-U_T points of V_DS accurate. Corner and temperature are not interpolated. A point outside an axis, a missing table and a truncated or garbled file each raise `TableError` with the cause.
+`necova.gmid.Table` interpolates I_D, g_m/I_D and the gate-tied transconductance dI_D/dV_G at a device, corner, temperature, body tie, L, W, V_GS and V_DS. The gate-tied transconductance is the derivative of the swept I_D, so with the body on the gate it contains g_mb as well. Interpolation is multilinear in log L, log W, V_DS and V_GS. Currents and transconductances are divided by 1 - exp(-V_DS/U_T) and interpolated through their logarithm, which keeps the few-U_T points of V_DS accurate. Corner and temperature are not interpolated. A point outside an axis, a missing table and a truncated or garbled file each raise `TableError` with the cause. On SKY130 a W or L between the grid sizes is refused as well, because the binned models are far from the blend of their neighbours there (+31% in I_D for a DTMOS pfet at 7/1.5, tt, 27 °C), so the sizing tool chooses only grid sizes. `necova predict --between-grid-sizes` interpolates them anyway, for a design from elsewhere.
 
 `necova tables KIT --summary` prints V_GS at 5 nA for W/L = 1 um/1 um at V_DS = 0.2 V for every device, corner and temperature, with the spread over all fifteen. The spreads from `make tables` at commit "gm/ID tables for both kits, one model load per corner" were these.
 
@@ -100,30 +100,61 @@ The topology is `necova.vdba.Vdba`, a frozen dataclass of unit counts and (W, L,
 | Reference | DTMOS copy (prc) feeding a DTMOS replica diode (prd) down to vcm, an nfet bias copy sinking vcm (nrs) and an nfet diode clamp (ncl) |
 | Buffer | DTMOS tail copy (pbt), bulk-driven pair with wells on z (pbz) and w (pbw), nfet mirror (nbm, nb1), nfet output stage (nbw) with a DTMOS load (pbl), replica gate bias (starved copy prs, replica pbr with its well on z, nfet sink nrg) and the Miller capacitor |
 
-The operating point of each corner comes from the tables. The bias chain is solved with the well current of every DTMOS copy loading the bias node, the pair with its tail, its diode loads and the pnp current of its wells, and the reference from its copy, replica, sink and clamp. The pnp gain is the collector over base current of the kit's own vertical pnp at the same emitter bias, swept by ngspice with gmin lowered, because the transistor models hold the junction but not the pnp. The buffer is characterised by ngspice alone, one deck and one model load for each process corner, with its bias node and nfet bias gate at the levels the tables predict: a DC sweep of z, an AC run at vcm, an open-loop sweep of the w-side well up and down for resting states, and the pnp sweep. Offsets are Pelgrom sigmas from the tables' operating points, and every prediction applies the 3σ of the transconductor, the buffer, the bias chain and the reference in the sense that hurts.
+The operating point of each corner comes from the tables. The bias chain is solved with the well current of every DTMOS copy loading the bias node, the pair with its tail, its diode loads and the pnp current of its wells, and the reference from its copy, replica, sink and clamp. The pnp gain is the collector over base current of the kit's own vertical pnp at the same emitter bias, swept by ngspice with gmin lowered, because the transistor models hold the junction but not the pnp. The buffer is characterised by ngspice alone, one deck and one model load for each process corner, with its bias node and nfet bias gate at the levels the tables predict: a DC sweep of z, an AC run at vcm and one at mid-rail that also give the admittance that the buffer presents on z, an AC run of the OTA's two output drains on z with their gates held, an open-loop sweep of the w-side well up and down for resting states, and the pnp sweep. Offsets are Pelgrom sigmas from the tables' operating points, and every prediction applies the 3σ of the transconductor, the buffer, the bias chain and the reference in the sense that hurts.
 
-The search starts from the design in the kit file and takes each choice in turn: the tail units, the nfet loads and the pair (the most corners, then the widest band of input levels at which gm and the follower slope hold with the offsets), the pfet mirror (the least systematic offset that leaves its nfet feed 4 U_T), and the reference's copy, replica, clamp and sink (the greatest margin of vcm inside its band less its 3σ). The full prediction then runs at every corner.
+Two predictions rest on the block's own connections rather than on balanced inputs:
 
-Nothing in the tool is special to one kit. The kit file holds the starting design, the pnp device and the MIM density, and the tables carry every other difference. On SG13G2 the off-current of sg13_lv_nmos matters, because the models give a 5/1 nfet 1.28 nA at V_GS = 0, tt and 27 °C. The tables hold each device's drain current at every V_GS from -0.3 V, so the leakage is part of every predicted current, and the report prints every nfet's off-current at V_GS = 0 over its branch current, each at its own V_DS, at every corner. A failed constraint is reported with the leakiest nfet at its corner. `necova predict KIT RECORD` runs the same prediction on any design record and writes nothing but its ngspice runs.
+- Follower slope. With w on n and p at the level, z rests where the OTA's current out of z and the wells' current into it cancel, with every mirror's copy error taken from the tables' V_DS points. The slope is read as the follower bench reads it, the least dVw/dVp over 5 mV windows of p = vcm ± 25 mV, each window solved at rest, with the OTA and buffer offsets added at p and w and vcm moved by its own 3σ. The report also prints how far apart the pair stands at rest and gm over the total DC conductance on z there (the OTA's outputs and every junction on z).
+- gm bandwidth. z's own admittance is the buffer's AC admittance at mid-rail, the OTA's two drains and the kit's wiring allowance (40 fF on both kits). The current into 1 pF is gm times the OTA's mirror response times the share of the load, and the figure is read as the gm bench reads it: the first fall through 3 dB below gm after its peak, or no pass band. z's own capacitance at 10 kHz is printed at every corner.
 
-On SG13G2 the forward current of the buffer's wells on z set the design. At 0.8 V the replica's source and the buffer tail sit within a U_T or two of vdd while z rests near 0.2 V, so both wells on z are forward-biased by about 0.55 V. With the replica's source copy at twice its sink this current reached 1.8 nA at tt, 27 °C, and its slope against z (11 to 22 nA/V) took the follower slope to 0.86 (ngspice runs of the buffer alone, 10/2 pair with two units). The record feeds the replica from three pfet units against one nfet sink unit (3 nA against 2 nA), which lowers both nodes. The clamp is the weakest nfet of the tables (0.15/80), so that the reference holds vcm inside its band at the hot corners.
+The search starts from the design in the kit file and takes each choice in turn: the tail units, the nfet loads and the pair (the most corners, then the widest band of input levels at which gm and the follower slope hold with the offsets), the pfet mirror (the least systematic offset that leaves its nfet feed the 3 U_T of the diode rule at every corner), and the reference's copy, replica, clamp and sink (the greatest margin of vcm inside its band less its 3σ). The full prediction then runs at every corner. The estimated drawn area is a hard constraint of at most 8000 um², which leaves the area row of 10000 um² room for the estimate's own error. The estimate sums one well island for each device, whose units share it (the input pair and its dummies keep one each), grows each by the kit's well enclosure and spacing, and multiplies the sum by a packing overhead of 1.6. The Miller capacitor sits above the transistors.
+
+Nothing in the tool is special to one kit. The kit file holds the starting design, the pnp device, the MIM density, the wiring allowance on z and the well rules, and the tables carry every other difference. On SG13G2 the off-current of sg13_lv_nmos matters, because the models give a 5/1 nfet 1.28 nA at V_GS = 0, tt and 27 °C. The tables hold each device's drain current at every V_GS from -0.3 V, so the leakage is part of every predicted current, and the report prints every nfet's off-current at V_GS = 0 over its branch current, each at its own V_DS, at every corner. A failed constraint is reported with the leakiest nfet at its corner. `necova predict KIT RECORD` runs the same prediction on any design record (`--corner NAME` for fewer corners) and writes nothing but its ngspice runs.
+
+On SKY130 the first record failed two rows on the schematic, and its devices are kept in `tests/cases/vdba_sky130_first.toml`. The second record differs in four places, each found with signoff's benches at every corner and the tool's prediction (the trials are listed in `doc/design_review.rst`):
+
+- The buffer pair is 2/16 with three units a side and the replica its own device, 2/16 with two units at 1 nA, so z holds 160 um² of bulk-driven gate instead of 800 um² and its own capacitance falls from 0.58 to 1.02 pF to 0.12 to 0.28 pF on the schematic. The narrower wells also inject less forward current into z at 0.8 V.
+- The clamp is 0.42/8 instead of 1/8, which lifts vcm at the hot fast corners from 0.31 V to 0.36 V. The sources of the buffer's pair and replica sit a few U_T below vdd, so a higher vcm forward-biases the wells on z less at 0.8 V.
+- The pfet mirror is 10/8 instead of 10/4 and the pair 5/2 instead of 5/1. At fs, 85 °C, 0.8 V the pair now rests 18 mV apart instead of 44 mV.
+- The bias pfet unit is 2/8 instead of 5/16, which brings the area estimate from 12235 um² to 8000 um². A 5/8 unit lifted gm to 273 nA/V at the hot fast corners. The Miller capacitor is 0.32 pF.
+
+On SG13G2 the forward current of the buffer's wells on z set the design. At 0.8 V the replica's source and the buffer tail sit within a U_T or two of vdd while z rests near 0.2 V, so both wells on z are forward-biased by about 0.55 V. With the replica's source copy at twice its sink this current reached 1.8 nA at tt, 27 °C, and its slope against z (11 to 22 nA/V) took the follower slope to 0.86 (ngspice runs of the buffer alone, 10/2 pair with two units). The record feeds the replica from three pfet units against one nfet sink unit (3 nA against 2 nA), which lowers both nodes. The clamp is the weakest nfet of the tables (0.15/80), so that the reference holds vcm inside its band at the hot corners. Its bias pfet unit is 1/10 instead of 1/20, which brings the area estimate from 9546 um² to 7295 um².
 
 The figures below are from `make designs` on this commit. The constraints with the least margin on each kit:
 
 | Constraint | SKY130 | SG13G2 | Limit |
 |---|---|---|---|
-| follower slope with 3σ offsets | 0.901 (ff, 85 °C, 0.5 V) | 0.925 (fs, 85 °C, 0.5 V) | at least 0.9 |
-| buffer bandwidth over the loop's crossover | 3.41 (tt, 85 °C, 0.8 V) | 3.38 (fs, -40 °C, 0.5 V) | at least 3 |
-| gm with the bias chain's 3σ, least | 77.6 nA/V (sf, 85 °C, 0.5 V) | 109.9 nA/V (ss, 85 °C, 0.5 V) | at least 70 nA/V |
-| gm with the bias chain's 3σ, greatest | 219.4 nA/V (ff, -40 °C, 0.8 V) | 242.2 nA/V (ff, -40 °C, 0.8 V) | at most 250 nA/V |
-| supply current with the bias chain's 3σ | 74.0 nA (fs, 85 °C, 0.8 V) | 54.1 nA (ff, 85 °C, 0.8 V) | at most 80 nA |
-| offset, \|mean\| + 3σ | 12.3 mV (tt, 85 °C, 0.5 V) | 5.7 mV (tt, 27 °C, 0.8 V) | at most 30 mV (aim 20 mV) |
-| buffer gain at mid-rail | 0.999 (tt, 85 °C, 0.5 V) | 0.995 (ff, 85 °C, 0.8 V) | at least 0.9 |
-| vcm inside its band, less its 3σ | 30.2 mV (fs, 85 °C, 0.5 V) | 30.4 mV (ff, 85 °C, 0.5 V) | at least 0 |
-| headroom of the diodes | 8.2 mV over 3 U_T (pbd, sf, -40 °C, 0.5 V) | 165 mV over 3 U_T (pmd, ss, 85 °C, 0.5 V) | at least 3 U_T |
-| worst nfet off-current over its branch current (printed) | 54.5% (ncl, ss, -40 °C, 0.5 V, where the clamp is nearly idle) | 21.1% (nla, ff, 85 °C, 0.5 V) | none |
+| estimated drawn area | 7999.5 um² | 7295 um² | at most 8000 um² |
+| follower slope with 3σ offsets | 0.905 (tt, 27 °C, 0.8 V) | 0.921 (fs, 85 °C, 0.5 V) | at least 0.9 |
+| gm bandwidth with 1 pF on z | 7.3 kHz (sf, -40 °C, 0.5 V, z 0.303 pF) | 11.9 kHz (ss, 85 °C, 0.5 V, z 0.130 pF) | at least 1 kHz |
+| buffer bandwidth over the loop's crossover | 3.02 (tt, 85 °C, 0.8 V) | 3.13 (ff, -40 °C, 0.5 V) | at least 3 |
+| gm with the bias chain's 3σ, greatest | 225.8 nA/V (fs, 85 °C, 0.8 V) | 244.6 nA/V (ff, -40 °C, 0.8 V) | at most 250 nA/V |
+| supply current with the bias chain's 3σ | 71.4 nA (fs, 85 °C, 0.8 V) | 55.3 nA (ff, 85 °C, 0.8 V) | at most 80 nA |
+| offset, \|mean\| + 3σ | 8.4 mV (tt, 27 °C, 0.8 V) | 5.7 mV (tt, 27 °C, 0.8 V) | at most 30 mV (aim 20 mV) |
+| buffer gain at mid-rail | 0.998 (sf, 85 °C, 0.8 V) | 0.995 (ff, 85 °C, 0.8 V) | at least 0.9 |
+| vcm inside its band, less its 3σ | 4.9 mV (fs, 85 °C, 0.5 V) | 35.3 mV (ff, 85 °C, 0.5 V) | at least 0 |
+| headroom of the diodes | 5.8 mV over 3 U_T (pbd, sf, -40 °C, 0.5 V) | 164 mV over 3 U_T (pmd, ss, 85 °C, 0.5 V) | at least 3 U_T |
+| worst nfet off-current over its branch current (printed) | 83.8% (ncl, ss, -40 °C, 0.5 V, where the clamp is nearly idle) | 20.7% (ff, 85 °C, 0.5 V) | none |
 
-Both kits miss the same goals that cost no binding margin: the worst-corner supply current (70.0 nA on SKY130, 51.8 nA on SG13G2, goal 50 nA), gm over the typical supply current (3.7 and 3.9 per V, goal 5) and the area estimate (16400 um² and 9800 um², goal 5000 um²; the binding row of 10000 um² can only be measured on the layout). The width fault of the offset row (one input three times wider, shift n_DT U_T ln 3) is predicted to reach mean + 3σ of 51.3 mV on SKY130 and 39.0 mV on SG13G2, both at tt, 85 °C, 0.5 V. signoff's 3sigma statistic fails the row when either mean - 3σ or mean + 3σ lies outside ±30 mV, so the catch is by 21.3 and 9.0 mV. The bias mirror output at four times its width lifts the supply to 236 nA on SKY130 and 197 nA on SG13G2. Both faults are planted and measured by signoff (see Netlists and benches).
+Both kits miss the same goals that cost no binding margin: the worst-corner supply current (65.3 nA on SKY130, 52.6 nA on SG13G2, goal 50 nA), gm over the typical supply current (3.7 and 3.9 per V, goal 5) and the area estimate (goal 5000 um²). The width fault of the offset row (one input three times wider, shift n_DT U_T ln 3) is predicted to reach mean + 3σ of 48.1 mV on SKY130 and 39.0 mV on SG13G2, both at tt, 85 °C, 0.5 V, so the catch is predicted by 18.1 and 9.0 mV. signoff measured -31.3 mV on SKY130 after extraction, a catch by only 1.3 mV, so the shift of n_DT U_T ln 3 that the prediction assumes is not reached by the simulated 15 um units of the fault. The cause was not looked into. The bias mirror output at four times its width lifts the supply to 223 nA on SKY130 and 200 nA on SG13G2. Both faults are planted and measured by signoff (see Netlists and benches).
+
+### Predictions against the benches
+
+The tool's prediction (`necova predict sky130 RECORD --corner NAME`) against `signoff sim` of the same netlist on the schematic, without mismatch. The predicted z capacitance and gm bandwidth include the 40 fF wiring allowance, which the schematic lacks. The feasibility point (`tests/cases/vdba_sky130_feasibility.toml`) is the plan's study with its wide devices split into equal units of the same W/L and its fractional replica copy and sink as two and one units. Several of its sizes lie between the SKY130 grid sizes, so it was predicted with `--between-grid-sizes`.
+
+| Design | Corner | Follower slope | gm bandwidth | z capacitance | Supply current |
+|---|---|---|---|---|---|
+| feasibility point | tt, 27 °C, 0.5 V | 0.985 / 0.985 | 5.8 / 5.9 kHz | 0.549 / 0.523 pF | 37.8 / 37.6 nA |
+| feasibility point | fs, 85 °C, 0.8 V | 0.913 / 0.917 | 5.2 / 5.4 kHz | 0.610 / 0.587 pF | 59.8 / 59.3 nA |
+| feasibility point | sf, -40 °C, 0.5 V | 0.973 / 0.984 | 6.0 / 6.1 kHz | 0.547 / 0.519 pF | 30.2 / 30.1 nA |
+| first record | tt, 27 °C, 0.5 V | 0.986 / 0.986 | 6.8 / 6.9 kHz | 0.982 / 0.973 pF | 40.1 / 40.1 nA |
+| first record | fs, 85 °C, 0.8 V | 0.746 / 0.737 | 6.7 / 7.1 kHz | 0.729 / 0.702 pF | 70.0 / 69.9 nA |
+| first record | sf, -40 °C, 0.5 V | 0.979 / 0.983 | no pass band / none | 0.993 / 0.985 pF | 30.4 / 30.4 nA |
+| second record | tt, 27 °C, 0.5 V | 0.981 / 0.991 | 13.1 / 16.9 kHz | 0.219 / 0.195 pF | 32.8 / 32.8 nA |
+| second record | fs, 85 °C, 0.8 V | 0.919 / 0.922 | 20.8 / 28.9 kHz | 0.197 / 0.173 pF | 65.3 / 65.1 nA |
+| second record | sf, -40 °C, 0.5 V | 0.977 / 0.990 | 7.3 / 12.3 kHz | 0.303 / 0.279 pF | 23.7 / 23.7 nA |
+
+Each cell is predicted / simulated. The predicted follower slope follows the bench within 0.013 at every point. The gm bandwidth of the second record is predicted low, because its current into 1 pF peaks near 0.74 of gm at the cold slow corner, where the edge moves steeply with a few fF on z and with the mirror poles. `tests/test_follower_model.py` holds the first record's slope (within 0.03 at fs, 85 °C, 0.8 V and 0.01 at tt, 27 °C), its conductance on z at rest against an AC run (4.68 nS against 4.80 nS) and the second record's gm bandwidth without the wiring allowance (14.7 kHz against 16.8 kHz at tt, 27 °C, 0.5 V, within 15%). `tests/test_z_capacitance.py` compares one 10/8 bulk-driven unit's well capacitance from an AC run with a transient run (0.1955 pF both, tt, 27 °C, 10 kHz).
 
 ## Netlists and benches
 
@@ -134,7 +165,7 @@ The benches under `benches/` are plain ngspice decks. signoff supplies the model
 | Bench | Figures | Connection |
 |---|---|---|
 | supply | idd_na | inputs at vcm, z at mid-rail |
-| gm | gm_nav, range_mv, gm_bw_hz, gm_pred_error_pct | differential input around vcm, z held at mid-rail by 1e12 H for DC and loaded by 1 pF; gm_bw_hz is the first fall of the current into 1 pF through 3 dB below gm_nav after its peak; the post script `benches/gm_prediction.py` compares gm_nav with the record's csv at the same corner |
+| gm | gm_nav, range_mv, gm_bw_hz, z_capacitance_pf, gm_pred_error_pct | differential input around vcm, z held at mid-rail by 1e12 H for DC and loaded by 1 pF; gm_bw_hz is the first fall of the current into 1 pF through 3 dB below gm_nav after its peak; z_capacitance_pf is z's own capacitance at 10 kHz, from a second AC run that drives the 1 pF from its far end with the input's AC off; the post script `benches/gm_prediction.py` compares gm_nav with the record's csv at the same corner, and where the csv is missing or lacks the corner it prints no gm_pred_error_pct and leaves the bench's other figures standing |
 | buffer | gain | dVw/dVz at mid-rail |
 | offset | offset_mv | Vp - Vn at which the z current is zero, n at vcm, z at mid-rail |
 | psrr | psrr_db | gm over the z current per volt of vdd ripple at 10 Hz |
@@ -144,43 +175,39 @@ The benches under `benches/` are plain ngspice decks. signoff supplies the model
 | follower | gain, peaking_db | w joined to n, 10 pF on z, least dVw/dVp over 5 mV windows of p = V(vcm) ± 25 mV, and the AC peak over its DC value |
 | startup | settle_mv | the same connection started from w at vdd and z at vss, distance of w from its rest after 20 ms |
 
-`signoff/vdba_KIT.toml` runs every bench at the 22 corners, and the offset and follower_gain_mc rows over 40 fixed-seed mismatch samples at the three offset corners. It also holds the plan's own rows: gm_at_vcm (70 to 250 nA/V), buffer_gain_at_vcm (at least 0.9), z_gain_at_vcm (stretch), follower_gain (at least 0.9), follower_gain_mc (at least 0.9 in every sample), follower_peaking (at most 1 dB) and follower_startup (at most 10 mV). On SG13G2 the vdba cell has no layout yet (`layout = ""`), so signoff holds the schematic to every row in the item ROW/schematic, which gates CI, while the item ROW after extraction stays listed in signoff/pending. With no layout, drc, lvs, pex and lef of vdba have nothing to judge there, and the area row keeps the layout listed. On SKY130 every row is judged after extraction (see Layout of the VDBA).
+`signoff/vdba_KIT.toml` runs every bench at the 22 corners, and the offset and follower_gain_mc rows over 40 fixed-seed mismatch samples at the three offset corners. It also holds the plan's own rows: gm_at_vcm (70 to 250 nA/V), buffer_gain_at_vcm (at least 0.9), z_gain_at_vcm (stretch), z_capacitance (stretch, no limit), follower_gain (at least 0.9), follower_gain_mc (at least 0.9 in every sample), follower_peaking (at most 1 dB) and follower_startup (at most 10 mV). On SG13G2 the vdba cell has no layout yet (`layout = ""`), so signoff holds the schematic to every row in the item ROW/schematic, which gates CI, while the item ROW after extraction stays listed in signoff/pending. With no layout, drc, lvs, pex and lef of vdba have nothing to judge there, and the area row keeps the layout listed. On SKY130 every row is judged after extraction (see Layout of the VDBA).
 
-The spec tables of the schematic, from `signoff run signoff/vdba_sky130.toml` and `signoff run signoff/vdba_sg13g2.toml` at commit e1d9e6d, before the SKY130 layout (worst corner and figure of each row):
+The spec tables of the schematic, from `signoff sim` of every bench on SKY130 (22 corners, and the mismatch rows over 40 samples) and `signoff run signoff/vdba_sg13g2.toml` on this commit (worst corner and figure of each row):
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
-| supply_current | at most 80 nA | 69.9 nA (fs, 85 °C, 0.8 V) | 50.7 nA (ff, 85 °C, 0.8 V) |
-| gm | 70 to 250 nA/V | 83.0 (sf, 85 °C, 0.5 V) to 204.4 | 108.8 to 224.7 (ff, -40 °C, 0.8 V) |
-| gm_bandwidth | at least 1 kHz | missed: no pass band at fs, 85 °C, 0.5 V, sf, 85 °C, 0.5 V and sf, -40 °C, 0.5 V; 3.5 kHz least elsewhere (sf, 85 °C, 0.8 V) | 29.96 kHz (ss, 85 °C, 0.5 V) |
-| buffer_gain | at least 0.9 | 0.9991 (tt, 85 °C, 0.5 V) | 0.9951 (ff, 85 °C, 0.8 V) |
-| offset | mean ± 3σ within ±30 mV | -16.3 mV (tt, 85 °C, 0.5 V) | -7.8 mV (tt, 85 °C, 0.5 V) |
-| area | at most 10000 um² | no layout | no layout |
-| gm_at_vcm | 70 to 250 nA/V | 82.6 (sf, 85 °C, 0.5 V) to 204.3 | 108.1 to 217.8 (ff, -40 °C, 0.8 V) |
-| buffer_gain_at_vcm | at least 0.9 | 0.9989 (tt, 27 °C, 0.8 V) | 0.9888 (ff, 85 °C, 0.5 V) |
-| follower_gain | at least 0.9 | missed: 0.737 (fs, 85 °C, 0.8 V), also 0.751, 0.840 and 0.888 at fs, 85 °C, 0.5 V and ff, 85 °C at both supplies | 0.9226 (tt, 27 °C, 0.8 V) |
-| follower_gain_mc | at least 0.9, every sample | 0.9099 (tt, 85 °C, 0.5 V, sample 7) | 0.9100 (tt, 27 °C, 0.8 V, sample 15) |
-| follower_peaking | at most 1 dB | 0.021 dB (tt, 27 °C, 0.8 V) | 0 dB |
-| follower_startup | at most 10 mV | 0.0009 mV (fs, -40 °C, 0.5 V) | 0.024 mV (ss, 85 °C, 0.8 V) |
-| input_range (stretch) | at least 80 mV | missed: 34 mV (ss, -40 °C, 0.8 V) | missed: 26 mV (tt, -40 °C, 0.8 V) |
-| psrr (stretch) | none | 17.5 to 40.1 dB | 23.6 to 42.5 dB |
-| noise (stretch) | none | 76.4 to 150.6 uV rms | 62.4 to 118.3 uV rms |
-| gm_prediction (stretch) | at most 20% | 6.3% (sf, 85 °C, 0.8 V) | 8.3% (ff, 85 °C, 0.8 V) |
-| z_gain_at_vcm (stretch) | none | 10.2 (fs, 85 °C, 0.5 V) to 96.1 | 12.5 to 105.2 |
+| supply_current | at most 80 nA | 65.1 nA (fs, 85 °C, 0.8 V) | 51.8 nA (ff, 85 °C, 0.8 V) |
+| gm | 70 to 250 nA/V | 96.9 (sf, 85 °C, 0.5 V) to 209.6 | 114.4 to 225.6 (ff, -40 °C, 0.8 V) |
+| gm_bandwidth | at least 1 kHz | 12.26 kHz (sf, -40 °C, 0.5 V) | 30.1 kHz (ss, 85 °C, 0.5 V) |
+| buffer_gain | at least 0.9 | 0.9974 (sf, 85 °C, 0.8 V) | 0.9953 (ff, 85 °C, 0.8 V) |
+| offset | mean ± 3σ within ±30 mV | -9.1 mV (tt, 85 °C, 0.5 V) | -7.9 mV (tt, 85 °C, 0.5 V) |
+| area | at most 10000 um² | after layout only | no layout |
+| gm_at_vcm | 70 to 250 nA/V | 96.0 (sf, -40 °C, 0.5 V) to 209.5 | 113.6 to 218.7 (ff, -40 °C, 0.8 V) |
+| buffer_gain_at_vcm | at least 0.9 | 0.9975 (sf, 85 °C, 0.5 V) | 0.9899 (ff, 85 °C, 0.5 V) |
+| follower_gain | at least 0.9 | 0.9217 (fs, 85 °C, 0.8 V) | 0.9217 (tt, 27 °C, 0.8 V) |
+| follower_gain_mc | at least 0.9, every sample | 0.9274 (tt, 27 °C, 0.8 V, sample 11) | 0.9091 (tt, 27 °C, 0.8 V, sample 15) |
+| follower_peaking | at most 1 dB | 0.0001 dB (tt, 85 °C, 0.5 V) | 0 dB |
+| follower_startup | at most 10 mV | 0.42 mV (sf, -40 °C, 0.8 V) | 0.71 mV (sf, 85 °C, 0.8 V) |
+| input_range (stretch) | at least 80 mV | missed: 36 mV (tt, -40 °C, 0.8 V) | missed: 24 mV (tt, -40 °C, 0.8 V) |
+| psrr (stretch) | none | 21.4 to 42.8 dB | 23.3 to 42.5 dB |
+| noise (stretch) | none | 70.4 to 116.3 uV rms | 62.3 to 117.5 uV rms |
+| gm_prediction (stretch) | at most 20% | 5.9% (ss, 85 °C, 0.5 V) | 9.3% (ff, 85 °C, 0.5 V) |
+| z_gain_at_vcm (stretch) | none | 14.1 to 116.6 | 12.2 to 105.3 |
+| z_capacitance (stretch) | none | 0.119 to 0.279 pF | 0.092 to 0.191 pF |
 
-Every row of SG13G2 is met on the schematic. SKY130 misses two rows at hot or low-supply corners, both on the schematic and both mispredicted by the sizing tool, which had predicted a follower slope of at least 0.901 with the 3σ offsets and a gm bandwidth of at least 18 kHz:
-
-- follower_gain. At fs, 85 °C, 0.8 V the DTMOS pfet mirror (pmd, 10/4) settles at V_SG = 39 mV, 1.3 U_T, so its output pmz carries 1.47 times its diode's current (12.2 nA against 8.3 nA), and the forward-biased wells of the buffer's pbz and pbr on z inject 2.7 nA more into z. In feedback the pair then rests 44 mV apart, where its gm is lower, and the slope falls to 0.737 (ngspice runs of the signoff decks at that corner). The tool took gm at balanced inputs and left the wells' DC current out of the rest point.
-- gm_bandwidth. The buffer's input on z (the wells of pbz and pbr, about 0.9 pF at 10 kHz in the tool's AC run of the buffer) takes part of the AC current, so the current into the 1 pF peaks at 0.67 to 0.68 of gm at three corners, and the figure has no pass band there. The tool left the buffer's input admittance out.
-
-The tests in `tests/test_bench_agreement.py` compare both predictions with ngspice at those corners. They fail and are listed in `tests/misses`. The branch `sizing-model-followers` holds a model that solves the follower's rest with the wells' current and the pair's real operating point, and that adds the buffer's input admittance to z. With it `necova predict sky130 designs/vdba_sky130.toml` gives 0.652 at fs, 85 °C, 0.8 V with the 3σ offsets (0.736 simulated without mismatch), 7.1 kHz at tt, 27 °C (6.9 kHz simulated) and no pass band at both sf corners at 0.5 V. It is not on main because the committed SKY130 record fails it, and `necova size` writes no record that breaks a constraint. In the same prediction a narrower pfet mirror (2/8, 5/8 or 10/16) lifted the slope only to 0.746 to 0.774 and broke the diode headroom at sf, -40 °C, 0.5 V, and a half-size replica made the buffer's input admittance resonate (the current into 1 pF rose to 2.4 times gm).
+Every row is met on the schematic on both kits. The first SKY130 record missed follower_gain (0.737 at fs, 85 °C, 0.8 V) and gm_bandwidth (no pass band at three 0.5 V corners) there, and the tool had predicted both as met, because it took gm at balanced inputs, left the wells' current out of the follower's rest and left z's own admittance out of the bandwidth (see Predictions against the benches).
 
 The planted faults of the circuit, each a patch under `tests/faults/` that signoff applies to a copy of the project before it writes the netlist (and on SKY130 the layout) again:
 
 | Fault | Fails | SKY130 | SG13G2 |
 |---|---|---|---|
-| the input pfet on n (pb, whose shift adds to the negative nominal offset on both kits) at three times its width, as three times its units on SG13G2 | spec:offset (SKY130 after extraction, SG13G2 on the schematic) | -44.1 mV after extraction (tt, 85 °C, 0.5 V), with the wide B units drawn in the pair | -41.8 mV (tt, 85 °C, 0.5 V) |
-| the bias mirror output (nbo) at four times its width | spec:supply_current | 211.5 nA after extraction (fs, 85 °C, 0.8 V) | 185.3 nA (ff, 85 °C, 0.8 V) |
+| the input pfet on n (pb, whose shift adds to the negative nominal offset on both kits) at three times its width, as three times its units on SG13G2 | spec:offset (SKY130 after extraction, SG13G2 on the schematic) | -31.3 mV after extraction (tt, 85 °C, 0.5 V), with the wide B units drawn in the pair | -41.9 mV (tt, 85 °C, 0.5 V) |
+| the bias mirror output (nbo) at four times its width | spec:supply_current | 190.4 nA after extraction (fs, 85 °C, 0.8 V) | 188.0 nA (ff, 85 °C, 0.8 V) |
 
 The DTMOS pair's gate current in the netlist at sf, 85 °C on SKY130 is 4.12 pA per unit against 4.27 pA from the junction law of the equation layer (-3.5%, `tests/test_netlist.py`). `tests/test_gm_prediction.py` compares the post script's gm error at tt, 27 °C, 0.5 V with the error computed from the csv's predicted gm and the gm bench's printed gm_nav.
 
@@ -197,26 +224,27 @@ The DTMOS pair's gate current in the netlist at sf, 85 °C on SKY130 is 4.12 pA 
 
 The input pair is the dtpair cell (ABBA with dummies, own wells, closed p+ ring on vss) at the top. The other units stand in rows of at most about 90 um, grouped by function (nfet bias, pfet copies, transconductor and reference, buffer), abutted by outlines that keep every spacing rule between any two kinds of unit. Gates go up and sources, drains and separate wells go down on metal 1 to metal 2 buses at a 1.2 um pitch, each bus starting at its leftmost connection. Each net has one vertical metal 1 track on the right that joins its buses across rows, and the ports are pinned on those tracks. The Miller capacitor sits under the rows. `doc/vdba_sky130.png` shows the layout (drawn by `doc/picture.py`).
 
-`necova check wells sky130` (run by `make build`) reads the built GDS and netlist of dtpair and vdba and fails unless every pfet owns exactly one n-well island that holds no other device, every DTMOS island's n-tap is on its own gate and every other island's on the body that the netlist gives it, and the p+ ring around the input pair is a closed polygon around every device gated by p or n. It found 50 DTMOS islands, 15 other islands and a closed ring in the VDBA of this commit.
+`necova check wells sky130` (run by `make build`) reads the built GDS and netlist of dtpair and vdba and fails unless every pfet owns exactly one n-well island that holds no other device, every DTMOS island's n-tap is on its own gate and every other island's on the body that the netlist gives it, and the p+ ring around the input pair is a closed polygon around every device gated by p or n. It found 48 DTMOS islands, 8 other islands and a closed ring in the VDBA of this commit.
 
-signoff judges drc (the kit's KLayout deck and Magic's full rules), lvs, pex with parasitics = "rc" and lef of vdba, and runs every bench on the extracted netlist. From `signoff run signoff/vdba_sky130.toml` on this commit, after extraction:
+signoff judges drc (the kit's KLayout deck and Magic's full rules), lvs, pex with parasitics = "rc" and lef of vdba, and runs every bench on the extracted netlist. The layout of this commit is the first floorplan drawn from the second record. From `signoff run signoff/vdba_sky130.toml` on this commit, after extraction:
 
 | Row | Limit | SKY130 after extraction |
 |---|---|---|
-| supply_current | at most 80 nA | 69.9 nA (fs, 85 °C, 0.8 V) |
-| gm | 70 to 250 nA/V | 80.3 (sf, 85 °C, 0.5 V) to 204.3 |
-| gm_bandwidth | at least 1 kHz | missed: no pass band at 18 corners, 6.3 to 6.5 kHz at the four -40 °C, 0.8 V corners |
-| buffer_gain | at least 0.9 | 0.9991 (tt, 85 °C, 0.5 V) |
-| offset | mean ± 3σ within ±30 mV | -15.5 mV (tt, 85 °C, 0.5 V) |
-| area | at most 10000 um² | missed: 36997 um² |
-| gm_at_vcm | 70 to 250 nA/V | 79.9 (sf, 85 °C, 0.5 V) to 204.3 |
-| buffer_gain_at_vcm | at least 0.9 | 0.9989 (tt, 27 °C, 0.8 V) |
-| follower_gain | at least 0.9 | missed: 0.737 (fs, 85 °C, 0.8 V) |
-| follower_gain_mc | at least 0.9, every sample | 0.9061 (tt, 85 °C, 0.5 V, sample 40) |
-| follower_peaking | at most 1 dB | missed: 1.90 dB (sf, -40 °C, 0.8 V), above 1 dB at three corners |
-| follower_startup | at most 10 mV | 0.24 mV (ff, -40 °C, 0.8 V) |
+| supply_current | at most 80 nA | 65.2 nA (fs, 85 °C, 0.8 V) |
+| gm | 70 to 250 nA/V | 93.8 (sf, 85 °C, 0.5 V) to 209.6 |
+| gm_bandwidth | at least 1 kHz | missed: no pass band at sf, -40 °C, 0.5 V, ss, 85 °C, 0.8 V and tt, 85 °C, 0.8 V, and 2.8 kHz at sf, 85 °C, 0.8 V |
+| buffer_gain | at least 0.9 | 0.9974 (sf, 85 °C, 0.8 V) |
+| offset | mean ± 3σ within ±30 mV | -8.2 mV (tt, 85 °C, 0.5 V) |
+| area | at most 10000 um² | missed: 26253 um² |
+| gm_at_vcm | 70 to 250 nA/V | 93.9 (sf, 85 °C, 0.5 V) to 209.5 |
+| buffer_gain_at_vcm | at least 0.9 | 0.9971 (sf, 85 °C, 0.5 V) |
+| follower_gain | at least 0.9 | 0.9255 (fs, 85 °C, 0.8 V) |
+| follower_gain_mc | at least 0.9, every sample | 0.9097 (tt, 27 °C, 0.8 V, sample 36) |
+| follower_peaking | at most 1 dB | missed: 2.32 dB (tt, 27 °C, 0.8 V), 1.62 dB (sf, -40 °C, 0.8 V) and 1.19 dB (ff, -40 °C, 0.8 V) |
+| follower_startup | at most 10 mV | 0.24 mV (sf, -40 °C, 0.8 V) |
+| z_capacitance (stretch) | none | 0.298 to 0.429 pF |
 
-Extraction costs follower_peaking, which the schematic met, and takes gm_bandwidth's pass band at most corners, because z also carries its wiring. The peak comes from the coupling capacitance between the buffer's nodes. With every coupling capacitance between two signal nets removed from the extracted netlist the follower peaks by 0.19 dB at sf, -40 °C, 0.8 V, and with only those of bm (the buffer's mirror node) removed by 0.87 dB. Earlier floorplans of the same units peaked by 5.0 dB (rows of 260 um, buses at a 0.6 um pitch) and 3.5 dB (the same rows, buses at 1.2 um). The area is more than three times the row's limit, because every unit keeps its full outline and each row has two bus bundles.
+Extraction costs follower_peaking and gm_bandwidth, which the schematic meets. z's own capacitance rises from 0.12 to 0.28 pF to 0.30 to 0.43 pF with the wiring of the first floorplan, far above the sizing tool's 40 fF allowance, and the current into 1 pF then peaks below 3 dB under gm at three corners. The peak comes from the coupling capacitance between the buffer's nodes, as in the first layout, where removing every coupling capacitance between two signal nets from the extracted netlist took the follower's peak from 1.90 dB to 0.19 dB at sf, -40 °C, 0.8 V, and removing only those of bm (the buffer's mirror node) to 0.87 dB. The area is more than twice the row's limit, because every unit keeps its full outline and each row has two bus bundles.
 
 The layout faults, each a patch under `tests/faults/` that signoff applies to a copy of the project before it builds the layout again:
 
