@@ -332,6 +332,38 @@ runs after extraction. SG13G2 has no layout yet.
        z (19.5 mV at tt, 27 °C for 2/16, three units). The bands and the
        reference's margin are predicted with it.
      - vcm_band and vcm_spread checks of ``necova size``, follower_gain_mc.
+   * - DR28
+     - Wiring coupling on the buffer's mirror node bm peaked the follower by
+       1.90 dB after extraction against 0.02 dB on the schematic, through
+       long parallel buses in rows 90 to 260 um wide.
+     - medium
+     - The floorplan keeps the buffer's devices in neighbouring rows, so bm
+       and z use two channels each and one short metal 3 trunk, and the
+       layout is refused when bm or z runs beside w on one metal for more
+       than 5 um closer than 1 um.
+     - follower_peaking after extraction at every corner;
+       ``tests/test_vdba_layout.py`` (the block, and a run of bm beside w
+       5 nm past the limit).
+   * - DR29, DR33
+     - The first layout measured 36997 um² for about 3000 um² of gate,
+       with every unit in its own well and most of the outline empty.
+     - high
+     - The units of one device are fingers of one diffusion in one well (the
+       input pair keeps one well per unit), the rows share their channels,
+       the buses are packed by the left-edge rule and nets cross the rows
+       on metal 3. ``necova check wells`` lets the units of one device share
+       an island and fails one that holds two devices.
+     - The area row after layout; ``tests/test_vdba_layout.py`` (drawn area
+       against the sizing tool's estimate within 15%);
+       ``tests/test_wells.py`` (shared and mixed islands).
+   * - DR34
+     - The CI budget table assumed 4 s a run and 48 minutes on two cores,
+       while the first whole block took 4068 s on two cores.
+     - medium
+     - Tests share one model load for several devices and one prediction
+       for several limit cases, and the table step uses every core of its
+       affinity instead of subtracting the machine's load.
+     - The two-core CI time in the closing note of each issue.
    * - R2-1
      - With w fed back to n and p held at vcm, as in a VDBA filter, z and w
        rest at vcm, yet the gm and buffer_gain rows hold z at 0.25 V and

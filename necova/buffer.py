@@ -9,6 +9,7 @@ from .spice import NgspiceError, run_ngspice
 
 STEP = 0.001
 BUFFER_DEVICES = ("pbt", "pbz", "pbw", "nbm", "nb1", "nbw", "pbl", "prs", "pbr", "nrg")
+DRAIN_DEVICES = ("nza", "pmz")
 NODES = ("b1", "bm", "vg")
 
 
@@ -90,7 +91,7 @@ def subcircuit(kit, design):
     # the OTA's two outputs on z with their gates held, for z's own admittance
     lines.append(".subckt drains vdd z da pm")
     for device in design.devices():
-        if device.name in ("nza", "pmz") or device.name.startswith(("nza", "pmz")) and device.name[3:].isdigit():
+        if device.name.startswith(DRAIN_DEVICES):
             terminals = ["0" if net == "vss" else net for net in device.terminals]
             model = kit.device(device.role).model
             lines.append(f"x{device.name} {' '.join(terminals)} {model} "

@@ -93,12 +93,13 @@ def main(argv=None):
     predicting.add_argument("--jobs", type=int, default=0, help="worker processes (default: every core)")
     predicting.add_argument("--between-grid-sizes", action="store_true",
                             help="interpolate sizes that lie between the tables' grid sizes, which the kit "
-                                 "otherwise refuses (on SKY130 this erred by up to 31 %% in I_D)")
+                                 "otherwise refuses because I_D there can be far from ngspice's")
     predicting.add_argument("--corner", action="append", help="predict only this corner, again for more")
     checking = commands.add_parser("check", help="the project's own layout checks")
     checks = checking.add_subparsers(dest="check", required=True)
-    wells = checks.add_parser("wells", help="check that every pfet owns one n-well island, that DTMOS wells are "
-                                            "tapped to their gates and that the substrate ring is closed")
+    wells = checks.add_parser("wells", help="check that every n-well island holds units of one device and every "
+                                            "input pair unit an island to itself, that DTMOS wells are tapped to "
+                                            "their gates and that the substrate ring is closed")
     wells.add_argument("kit")
     wells.add_argument("--cell", action="append", help=f"cell to check, again for more (default {', '.join(CELLS)})")
     wells.add_argument("--out", default="build", help="build folder: cells are read from OUT/KIT")
@@ -213,8 +214,8 @@ def predict_command(arguments):
     if arguments.between_grid_sizes and kit.grid_sizes_only:
         kit = replace(kit, grid_sizes_only=False)
         table = Table(kit, Path(arguments.out) / "gmid")
-        print(f"necova: sizes between the {kit.name} grid sizes are interpolated, which erred by up to 31 % in "
-              f"I_D against ngspice", file=sys.stderr)
+        print(f"necova: sizes between the {kit.name} grid sizes are interpolated, and their I_D can be far from "
+              "ngspice's", file=sys.stderr)
     design = read_record(arguments.record)
     folder = writable(Path(arguments.out) / "runs" / "predict" / kit.name)
     corners, ledger, results = predict(kit, design, table, limits, folder, arguments.jobs or None,

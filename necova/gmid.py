@@ -196,9 +196,9 @@ def write_table(kit, process, arrays, folder):
 
 
 def free_cores():
-    cores = len(os.sched_getaffinity(0))
-    busy = int(os.getloadavg()[0] + 0.5)
-    return max(1, cores - busy)
+    """The cores this process may run on. The machine's load average is not subtracted, because under taskset
+    it counts other processes' work on other cores and left a two-core run one corner at a time."""
+    return len(os.sched_getaffinity(0))
 
 
 def build_tables(kit, out="build", processes=PROCESSES, jobs=None, report=print):

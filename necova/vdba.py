@@ -363,9 +363,7 @@ class Block:
 
     def transconductance(self, vin, vz, step=1e-3):
         """dIz/d(Vp - Vn) from Vp - Vn = +step and -step around vin."""
-        up = self.ota(vin + step / 2, vin - step / 2, vz).z_current
-        down = self.ota(vin - step / 2, vin + step / 2, vz).z_current
-        return (up - down) / (2 * step)
+        return self.transconductance_at(vin, vin, vz, step)
 
     def transconductance_at(self, vp, vn, vz, step=1e-3):
         """dIz/d(Vp - Vn) around inputs that stand apart, as they do at the follower's rest."""

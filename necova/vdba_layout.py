@@ -1,214 +1,383 @@
 import re
+from collections import defaultdict
 from dataclasses import dataclass
 
 from .dtpair import Dtpair
-from .layout.dtmos import dtmos_unit, strip, wire_width
+from .layout.coupling import beside
+from .layout.dtmos import half, strip, wire_width
+from .layout.fingers import fingers
 from .layout.mim import mim_capacitor
-from .layout.nfet import nfet_unit
-from .layout.placement import Box, LayoutError, Placement, enclosing
+from .layout.placement import Box, LayoutError, Placement, Shape
 
-ROW_WIDTH = 90_000
-BUS_PITCH = 1_200
-BUS_GAP = 400
-ROW_GAP = 1_500
-TRACK_PITCH = 1_200
-SPINE_GAP = 2_000
 PAIR_DEVICES = re.compile(r"p[ab]\d*|pdummy_(left|right)")
+PAIR = "pair"
 
-# rows by function, the buffer's core last and nearest the Miller capacitor, to keep its nodes short
-GROUPS = (("nbd", "nbo", "nrs", "nrg"), ("pbd", "ptail", "prc", "pbt", "pbl", "prs"),
-          ("nla", "nlb", "nza", "nmb", "pmd", "pmz", "prd", "ncl"), ("pbw", "nbm", "nb1", "nbw", "pbz", "pbr"))
+# rows from the top; a flipped row has its gates below and its sources and drains above, and "name*k" takes
+# the next k units of a device, the bare name the rest
+FLOORPLAN = (
+    (False, ("nza", "nmb", "nla", "nlb", PAIR)),
+    (False, ("pmz", "pmd", "prd", "nb1", "nbm", "nbw")),
+    (True, ("pbz", "pbw")),
+    (False, ("pbr", "pbt", "prs")),
+    (True, ("ptail", "prc")),
+    (False, ("pbl", "pbd")),
+    (True, ("nbd*5", "nrs")),
+    (False, ("nbd", "nrg")),
+    (True, ("nbo", "ncl")),
+)
+
+# metal of the buffer's mirror node and of z beside w couples the output back into the follower's loop and
+# peaks it, so such runs are held short
+QUIET_NETS = ("bm", "z")
+BESIDE_W_NM = 1000
+BESIDE_W_LIMIT_NM = 5000
+
+TRACK_PITCH = 540
+TRACK_MARGIN = 0      # row outline to the nearest bus edge
+BUS_GAP = 400           # between two buses on one track
+TRUNK_PITCH = 800
 
 
-@dataclass(frozen=True)
-class Row:
-    """Units abutted by their outlines, gates wired up to buses above, sources, drains and separate bodies
-    down to buses below."""
+@dataclass
+class Item:
+    """One block of a row: the input pair cell or the fingers of one device."""
 
-    members: tuple      # (device, unit) in place
-    buses: dict         # (side, net) -> metal 2 box
+    name: str
+    shapes: list
+    outline: Box
+    up: list            # (net, metal 1 pad) led up into the channel above
+    down: list          # (net, metal 1 strip) led down into the channel below
+    landings: list      # (net, metal 2 box) that a trunk meets with a via2 where it crosses
+    rings: list         # (net, metal 1 box) that a trunk meets through a metal 2 pad
+    device: object = None   # the first unit of the fingers' device
 
-    @property
-    def extent(self):
-        return enclosing([unit.outline for _, unit in self.members] + list(self.buses.values()))
+    def moved(self, dx, dy):
+        return Item(self.name, [shape.moved(dx, dy) for shape in self.shapes], self.outline.moved(dx, dy),
+                    [(net, box.moved(dx, dy)) for net, box in self.up],
+                    [(net, box.moved(dx, dy)) for net, box in self.down],
+                    [(net, box.moved(dx, dy)) for net, box in self.landings],
+                    [(net, box.moved(dx, dy)) for net, box in self.rings], self.device)
 
 
-def unit_for(kit, device):
-    if device.role == "nfet":
-        return nfet_unit(kit, device.width_um, device.length_um)
-    return dtmos_unit(kit, device.width_um, device.length_um, body="gate" if device.body == device.gate else "tap")
+def flipped(box):
+    return Box(box.left, -box.top, box.right, -box.bottom)
 
 
-def grouped(kit, devices):
-    """Devices in the design's order, cut into rows of about ROW_WIDTH."""
-    rows, current, width = [], [], 0
+def finger_item(kit, device, name, count, flip):
+    drawn = fingers(kit, device, count)
+    shapes = list(drawn.shapes)
+    up, down = list(drawn.up), list(drawn.down)
+    outline = drawn.outline
+    if flip:
+        shapes = [Shape(shape.layer, flipped(shape.box), shape.net) for shape in shapes]
+        up, down = [(net, flipped(box)) for net, box in down], [(net, flipped(box)) for net, box in up]
+        outline = flipped(outline)
+    return Item(name, shapes, outline, up, down, [], [], device)
+
+
+def pair_item(kit, design):
+    """The dtpair cell, its outline grown so that its ring's p+ implant keeps psd.1 from a neighbour's."""
+    cell = Dtpair(design.pair.width_um, design.pair.length_um, design.pair.units, name="vdba_pair").placement(kit)
+    landings = [(pin.net, pin.box) for pin in cell.pins if pin.layer == "met2"]
+    rings = [(pin.net, pin.box) for pin in cell.pins if pin.layer == "met1"]
+    return Item(PAIR, list(cell.shapes), cell.extent.grown(half(kit, kit.rule("psd.1"))), [], [], landings, rings)
+
+
+def rows_of(kit, design, floorplan):
+    """The floorplan's items. An entry NAME takes the device NAME or its units NAME1, NAME2 ..., in order."""
+    devices = [device for device in design.devices() if not PAIR_DEVICES.fullmatch(device.name)]
+    names = {entry.partition("*")[0] for _, entries in floorplan for entry in entries if entry != PAIR}
+    claimed = {}
     for device in devices:
-        unit = unit_for(kit, device)
-        if current and width + unit.outline.width > ROW_WIDTH:
-            rows.append(current)
-            current, width = [], 0
-        current.append((device, unit))
-        width += unit.outline.width
-    if current:
-        rows.append(current)
+        owners = [name for name in names if re.fullmatch(re.escape(name) + r"\d*", device.name)]
+        if len(owners) > 1:
+            raise LayoutError(f"{device.name} is claimed by the floorplan's entries {', '.join(sorted(owners))}")
+        if owners:
+            claimed.setdefault(owners[0], []).append(device)
+    unplaced = [device.name for device in devices if not any(device in units for units in claimed.values())]
+    if unplaced:
+        raise LayoutError(f"the floorplan leaves out {', '.join(unplaced)}")
+
+    rows = []
+    for flip, entries in floorplan:
+        row = []
+        for entry in entries:
+            if entry == PAIR:
+                row.append(pair_item(kit, design))
+                continue
+            name, _, count = entry.partition("*")
+            if name not in claimed:
+                raise LayoutError(f"the floorplan names {name}, which is no device of the design")
+            taken = claimed[name] if not count else claimed[name][:int(count)]
+            if not taken or count and len(taken) < int(count):
+                raise LayoutError(f"the floorplan takes more units of {name} than the design has")
+            claimed[name] = claimed[name][len(taken):]
+            shared = {(unit.role, unit.width_um, unit.length_um, unit.drain, unit.gate, unit.source, unit.body)
+                      for unit in taken}
+            if len(shared) > 1:
+                raise LayoutError(f"the units of {name} differ in size or nets, so they cannot share one diffusion")
+            row.append(finger_item(kit, taken[0], name, len(taken), flip))
+        rows.append(row)
+    left = [name for name, units in claimed.items() if units]
+    if left:
+        raise LayoutError(f"the floorplan leaves units of {', '.join(left)} out")
     return rows
 
 
-def group_of(device):
-    for index, prefixes in enumerate(GROUPS):
-        if any(re.fullmatch(prefix + r"\d*", device.name) for prefix in prefixes):
-            return index
-    raise LayoutError(f"{device.name} belongs to no row group of the VDBA layout")
-
-
-def terminals(device, unit):
-    """(side, net, pad) of every connection that a unit's metal 1 takes to a bus."""
-    found = [("above", device.gate, unit.gate_pad), ("below", device.source, unit.source_strip),
-             ("below", device.drain, unit.drain_strip)]
-    if unit.body_pad is not None:
-        found.append(("below", device.body, unit.body_pad))
-    return found
-
-
-def row_nets(members):
-    found = {"above": [], "below": []}
-    for device, unit in members:
-        for side, net, _ in terminals(device, unit):
-            found[side].append(net)
-    return list(dict.fromkeys(found["above"])), list(dict.fromkeys(found["below"]))
-
-
-def build_row(kit, members, top):
-    """Place the members from x = 0 with their buses, the highest bus ending at top."""
-    width = wire_width(kit)
+def place_row(kit, row, top):
+    """Items abutted from x = 0, bottoms aligned, the highest outline ending at top."""
     placed, x = [], 0
-    for device, unit in members:
-        placed.append((device, unit.moved(x - unit.outline.left, 0)))
-        x += unit.outline.width
-    above, below = row_nets(placed)
-    outline_top = max(unit.outline.top for _, unit in placed)
-    outline_bottom = min(unit.outline.bottom for _, unit in placed)
-    local = {}
-    for index, net in enumerate(above):
-        local[("above", net)] = outline_top + BUS_GAP + width // 2 + index * BUS_PITCH
-    for index, net in enumerate(below):
-        local[("below", net)] = outline_bottom - BUS_GAP - width // 2 - index * BUS_PITCH
-    highest = max(local.values()) + width // 2
-    dy = top - highest
+    for item in row:
+        dx = x - item.outline.left
+        dx -= dx % kit.grid_nm
+        placed.append(item.moved(dx, -item.outline.bottom))
+        x = placed[-1].outline.right
+    height = max(item.outline.top for item in placed)
+    dy = top - height
     dy -= dy % kit.grid_nm
-    # each bus starts at its leftmost connection and runs right, toward the tracks
-    right = placed[-1][1].outline.right
-    starts = {}
-    for device, unit in placed:
-        for side, net, pad in terminals(device, unit):
-            centre = (pad.left + pad.right) // 2
-            starts[(side, net)] = min(starts.get((side, net), centre), centre)
-    buses = {}
-    for key, y in local.items():
-        left = starts[key] - width
-        left -= left % kit.grid_nm
-        buses[key] = Box(left, y + dy - width // 2, right, y + dy + width // 2)
-    return Row(tuple((device, unit.moved(0, dy)) for device, unit in placed), buses)
+    return [item.moved(0, dy) for item in placed]
 
 
-def draw_row(kit, placement, row):
-    for device, unit in row.members:
-        placement.extend(unit.shapes)
-        placement.add("met1", unit.gate_pad, device.gate)
-        if unit.body_pad is not None:
-            placement.add("met1", unit.body_pad, device.body)
-        for side, net, pad in terminals(device, unit):
-            strip(kit, placement, pad, row.buses[(side, net)], net)
+def centre(box, grid):
+    middle = (box.left + box.right) // 2
+    return middle - middle % grid
 
 
-def vdba_placement(kit, design):
-    """The whole VDBA: the input pair as the dtpair cell on top, the other devices in rows below it, every
-    net joined across rows by a metal 1 track on the right, and the Miller capacitor below the rows."""
-    devices = design.devices()
-    pair_units = [device for device in devices if PAIR_DEVICES.fullmatch(device.name)]
-    others = [device for device in devices if not PAIR_DEVICES.fullmatch(device.name)]
-    if len(pair_units) != 2 * design.pair.units + 2:
-        raise LayoutError(f"the design has {len(pair_units)} pair devices, not {2 * design.pair.units + 2}")
-    width, half_via = wire_width(kit), kit.rule("via.1a") // 2
-    placement = Placement("vdba")
-    attach = {}         # net -> list of (y, metal 2 box that must reach the net's track)
+@dataclass
+class Channel:
+    """The metal 2 buses between two rows, with the metal 1 strips that reach them."""
 
-    # input pair with its own buses and ring
-    pair = Dtpair(design.pair.width_um, design.pair.length_um, design.pair.units, name="vdba_pair").placement(kit)
-    pair_top = 0
-    dy = pair_top - pair.extent.top
-    dy -= dy % kit.grid_nm
-    placement.extend(pair.shapes, 0, dy)
-    ring_boxes = []
-    for pin in pair.pins:
-        box = pin.box.moved(0, dy)
-        if pin.layer == "met2":
-            attach.setdefault(pin.net, []).append(box)
-        else:
-            ring_boxes.append(box)
-    pair_extent = pair.extent.moved(0, dy)
+    upper: list         # (net, pad) of the row above
+    lower: list         # (net, pad) of the row below
+    tracks: dict = None     # net -> track index from the top
+    spans: dict = None      # net -> (left, right) of its bus
 
-    # the other devices, row under row
-    top = pair_extent.bottom - ROW_GAP
-    rows = []
-    ordered = sorted(others, key=group_of)
-    row_members = [members for index in range(len(GROUPS))
-                   for members in grouped(kit, [device for device in ordered if group_of(device) == index])]
-    for members in row_members:
-        row = build_row(kit, members, top)
-        draw_row(kit, placement, row)
-        for (side, net), box in row.buses.items():
-            attach.setdefault(net, []).append(box)
-        rows.append(row)
-        top = row.extent.bottom - ROW_GAP
-    right = max([pair_extent.right] + [row.extent.right for row in rows])
+    def nets(self):
+        return list(dict.fromkeys(net for net, _ in self.upper + self.lower))
 
-    # the ring's right side joins vss through a via and a metal 2 stub at the middle of the pair
-    ring_right = max(ring_boxes, key=lambda box: box.left)
-    middle = (pair_extent.bottom + pair_extent.top) // 2
-    middle -= middle % kit.grid_nm
-    centre = (ring_right.left + ring_right.right) // 2
-    centre -= centre % kit.grid_nm
-    placement.add("via", Box(centre - half_via, middle - half_via, centre + half_via, middle + half_via), "vss")
-    attach.setdefault("vss", []).append(Box(centre - width // 2, middle - width // 2, centre + width // 2,
-                                            middle + width // 2))
 
-    # Miller capacitor under the rows, its pads brought left on metal 2 below every bus
-    capacitor = mim_capacitor(kit, kit_side(kit, design.miller_pf))
-    cap_top = top - ROW_GAP
-    cap_dx = right + SPINE_GAP + (len(attach) + 2) * TRACK_PITCH + SPINE_GAP - capacitor.outline.left
-    cap_dy = cap_top - capacitor.outline.top
+def assign_tracks(kit, channel, trunks, where):
+    """Tracks from the top by the left-edge rule. A net whose strip from above meets a strip from below of
+    another net at the same place must lie above that net, or the two strips would cross on metal 1."""
+    width = wire_width(kit)
+    reach = kit.rule("via2.1a") // 2 + kit.rule("via2.5")
+    spans = {}
+    for net in channel.nets():
+        xs = [centre(pad, kit.grid_nm) for name, pad in channel.upper + channel.lower if name == net]
+        low, high = min(xs) - width // 2, max(xs) + width // 2
+        if net in trunks:
+            low, high = min(low, trunks[net] - reach), max(high, trunks[net] + reach)
+        spans[net] = (low - low % kit.grid_nm, high + (-high) % kit.grid_nm)
+
+    clearance = width + kit.rule("m1.2")
+    above = defaultdict(set)    # net -> nets that must lie above it
+    for net, pad in channel.upper:
+        for other, low_pad in channel.lower:
+            if other != net and abs(centre(pad, kit.grid_nm) - centre(low_pad, kit.grid_nm)) < clearance:
+                above[other].add(net)
+
+    tracks, left = {}, set(spans)
+    track = 0
+    while left:
+        ready = sorted((net for net in left if not (above[net] & left)), key=lambda net: spans[net])
+        if not ready:
+            raise LayoutError(f"{where}: the nets {', '.join(sorted(left))} cross each other's strips in a cycle")
+        end = None
+        for net in ready:
+            if end is None or spans[net][0] >= end + BUS_GAP:
+                tracks[net] = track
+                end = spans[net][1]
+        left -= {net for net, index in tracks.items() if index == track}
+        track += 1
+    channel.tracks, channel.spans = tracks, spans
+    return track
+
+
+def trunk_columns(kit, nets, left, right, fixed, keep_out):
+    """A metal 3 column for each net: the free column nearest its wanted place whose levels it can share.
+    nets: net -> (wanted x, lowest level, highest level, (low, high) x range that the column must lie in)."""
+    columns = defaultdict(list)     # x -> [(low level, high level)]
+    chosen = {}
+    for net, x in fixed.items():
+        chosen[net] = x
+        columns[x].append(nets[net][1:3])
+    first = left + TRUNK_PITCH
+    count = (right - first) // TRUNK_PITCH
+    places = [first + index * TRUNK_PITCH for index in range(count)]
+    places = [x - x % kit.grid_nm for x in places if not any(low <= x <= high for low, high in keep_out)]
+    for net in sorted((net for net in nets if net not in fixed), key=lambda net: nets[net][0]):
+        wanted, low, high, (within_low, within_high) = nets[net]
+        free = [x for x in places if within_low <= x <= within_high and
+                all(high_level < low or low_level > high for low_level, high_level in columns[x])]
+        if not free:
+            raise LayoutError(f"no metal 3 column is free for the net {net}")
+        x = min(free, key=lambda x: (abs(x - wanted), x))
+        chosen[net] = x
+        columns[x].append((low, high))
+    return chosen
+
+
+def vdba_placement(kit, design, floorplan=FLOORPLAN):
+    """The whole VDBA: devices as fingers in rows, the input pair as the dtpair cell, metal 2 buses in the
+    channels between rows, metal 3 trunks across rows, and the Miller capacitor over the lowest rows."""
+    width = wire_width(kit)
+    half_via, half_via2 = kit.rule("via.1a") // 2, kit.rule("via2.1a") // 2
+    trunk_width = kit.rule("via2.1a") + 2 * kit.rule("m3.4")
+    trunk_width += trunk_width % (2 * kit.grid_nm)
+    rows = rows_of(kit, design, floorplan)
+
+    # first pass: rows at their own heights with empty channels, to find each net's levels and places
+    channels = [Channel([], []) for _ in range(len(rows) + 1)]
+    placed, top = [], 0
+    for index, row in enumerate(rows):
+        row = place_row(kit, row, top)
+        placed.append(row)
+        for item in row:
+            channels[index].lower += item.up
+            channels[index + 1].upper += item.down
+        top = min(item.outline.bottom for item in row)
+    right = max(item.outline.right for row in placed for item in row)
+
+    # levels: channel k is level 2k, row k is level 2k + 1
+    levels, places, within = defaultdict(set), defaultdict(list), {}
+    for index, channel in enumerate(channels):
+        for net, pad in channel.upper + channel.lower:
+            levels[net].add(2 * index)
+            places[net].append(centre(pad, kit.grid_nm))
+    for index, row in enumerate(placed):
+        for item in row:
+            for net, box in item.landings + [(net, box) for net, box in item.rings if box.width > box.height]:
+                levels[net].add(2 * index + 1)
+                places[net].append(centre(box, kit.grid_nm))
+                low, high = within.get(net, (0, right))
+                within[net] = (max(low, box.left + width), min(high, box.right - width))
+
+    # the Miller capacitor at the lower right, turned over so that a trunk from above meets each plate's pad
+    capacitor = turned(mim_capacitor(kit, kit_side(kit, design.miller_pf), landing="met3"))
+    cap_dx = right - capacitor.outline.right
     cap_dx -= cap_dx % kit.grid_nm
-    cap_dy -= cap_dy % kit.grid_nm
-    placement.extend(capacitor.shapes, cap_dx, cap_dy)
-    for net, pad in (("b1", capacitor.top_pad), ("w", capacitor.bottom_pad)):
-        pad = pad.moved(cap_dx, cap_dy)
-        placement.add("met2", pad, net)
-        attach.setdefault(net, []).append(pad)
+    capacitor = capacitor.moved(cap_dx, 0)
+    # the bottom plate's trunk keeps m3.3d from the plate and meets its pad through a met3 bridge
+    apart = capacitor.bottom_pad.left - kit.rule("m3.3d") - trunk_width // 2
+    apart -= apart % kit.grid_nm
+    fixed = {"b1": centre(capacitor.top_pad, kit.grid_nm), "w": apart}
+    for net in fixed:
+        levels[net].add(2 * len(rows))
+    keep_out = [(capacitor.outline.left - TRUNK_PITCH, capacitor.outline.right)]
 
-    # one metal 1 track for each net on the right, each bus running on to its own track
-    tracks = {}
-    for index, net in enumerate(sorted(attach)):
-        x = right + SPINE_GAP + index * TRACK_PITCH
-        x -= x % kit.grid_nm
-        ys = []
-        for box in attach[net]:
-            y = (box.bottom + box.top) // 2
-            ys.append(y)
-            if box.left < x:
-                placement.add("met2", Box(box.left, box.bottom, max(box.right, x + width // 2), box.top), net)
-            else:
-                placement.add("met2", Box(x - width // 2, box.bottom, box.right, box.top), net)
-            placement.add("via", Box(x - half_via, y - half_via, x + half_via, y + half_via), net)
-        track = Box(x - width // 2, min(ys) - width // 2, x + width // 2, max(ys) + width // 2)
-        placement.add("met1", track, net)
-        tracks[net] = track
+    wanted = {}
+    for net, found in levels.items():
+        if len(found) > 1 or net in fixed:
+            xs = sorted(places[net])
+            wanted[net] = (xs[len(xs) // 2], min(found), max(found), within.get(net, (0, right)))
+    trunks = trunk_columns(kit, wanted, 0, right, fixed, keep_out)
+
+    # second pass: tracks in every channel, and the rows again with the channels' heights between them
+    for index, channel in enumerate(channels):
+        assign_tracks(kit, channel, trunks, f"channel {index}")
+    placement = Placement("vdba")
+    buses, final, top = [], [], 0
+    for index, row in enumerate(rows + [None]):
+        channel, here = channels[index], {}
+        for net, track in channel.tracks.items():
+            y = top - TRACK_MARGIN - width // 2 - track * TRACK_PITCH
+            y -= y % kit.grid_nm
+            low, high = channel.spans[net]
+            here[net] = Box(low, y - width // 2, high, y + width // 2)
+        buses.append(here)
+        if channel.tracks:
+            top -= 2 * TRACK_MARGIN + (max(channel.tracks.values()) + 1) * TRACK_PITCH
+        if row is None:
+            break
+        row = place_row(kit, row, top)
+        final.append(row)
+        top = min(item.outline.bottom for item in row)
+
+    # buses with the strips that reach them
+    for index, row in enumerate(final):
+        for item in row:
+            placement.extend(item.shapes)
+            for net, pad in item.up:
+                strip(kit, placement, pad, buses[index][net], net)
+            for net, pad in item.down:
+                strip(kit, placement, pad, buses[index + 1][net], net)
+    for here in buses:
+        for net, box in here.items():
+            placement.add("met2", box, net)
+
+    # trunks, each with a via2 on every bus and pair bus that it meets; a ring is met through a metal 2 pad
+    landings, pads = defaultdict(list), defaultdict(list)
+    for here in buses:
+        for net, box in here.items():
+            if net in trunks:
+                landings[net].append((box.bottom + box.top) // 2)
+    for row in final:
+        for item in row:
+            for net, box in item.landings:
+                if net in trunks:
+                    landings[net].append((box.bottom + box.top) // 2)
+            for net, box in item.rings:
+                x = trunks.get(net)
+                if x is not None and box.width > box.height and box.left + width <= x <= box.right - width:
+                    y = (box.bottom + box.top) // 2
+                    y -= y % kit.grid_nm
+                    placement.add("via", Box(x - half_via, y - half_via, x + half_via, y + half_via), net)
+                    pad = kit.rule("via2.1a") // 2 + kit.rule("via2.5")
+                    placement.add("met2", Box(x - pad, y - pad, x + pad, y + pad), net)
+                    landings[net].append(y)
+                    break
+    cap_dy = top - capacitor.outline.bottom
+    cap_dy -= cap_dy % kit.grid_nm
+    capacitor = capacitor.moved(0, cap_dy)
+    placement.extend(capacitor.shapes)
+    for net, pad in (("b1", capacitor.top_pad), ("w", capacitor.bottom_pad)):
+        pads[net].append((pad.bottom + pad.top) // 2)
+    bottom = capacitor.bottom_pad
+    placement.add("met3", Box(fixed["w"] - trunk_width // 2, bottom.bottom, bottom.right, bottom.top), "w")
+
+    trunk_boxes = {}
+    reach = half_via2 + kit.rule("via2.5")
+    for net, x in trunks.items():
+        ys = landings[net] + pads[net]
+        if len(ys) < 2:
+            raise LayoutError(f"the metal 3 trunk of {net} meets only {len(ys)} bus")
+        box = Box(x - trunk_width // 2, min(ys) - reach, x + trunk_width // 2, max(ys) + reach)
+        placement.add("met3", box, net)
+        trunk_boxes[net] = box
+        for y in landings[net]:
+            placement.add("via2", Box(x - half_via2, y - half_via2, x + half_via2, y + half_via2), net)
 
     for port in ("vdd", "vss", "ibias", "p", "n", "z", "w", "vcm"):
-        if port not in tracks:
+        if port in trunk_boxes:
+            placement.pin(port, "met3", trunk_boxes[port])
+            continue
+        boxes = [here[port] for here in buses if port in here]
+        boxes += [box for row in final for item in row for net, box in item.landings if net == port]
+        if not boxes:
             raise LayoutError(f"no device of the design reaches the port {port}")
-        placement.pin(port, "met1", tracks[port])
+        placement.pin(port, "met2", boxes[0])
+    check_beside_w(placement)
     return placement.normalized()
+
+
+def check_beside_w(placement):
+    for net in QUIET_NETS:
+        run = beside(placement, net, "w", BESIDE_W_NM)
+        if run > BESIDE_W_LIMIT_NM:
+            raise LayoutError(f"{net} runs beside w for {run / 1000:g} um closer than {BESIDE_W_NM / 1000:g} um, "
+                              f"over the {BESIDE_W_LIMIT_NM / 1000:g} um allowed")
+
+
+def turned(capacitor):
+    """The capacitor mirrored top to bottom about its own outline."""
+    middle = capacitor.outline.bottom + capacitor.outline.top
+
+    def mirror(box):
+        return Box(box.left, middle - box.top, box.right, middle - box.bottom)
+
+    return type(capacitor)(tuple(Shape(shape.layer, mirror(shape.box), shape.net) for shape in capacitor.shapes),
+                           mirror(capacitor.outline), mirror(capacitor.top_pad), mirror(capacitor.bottom_pad),
+                           mirror(capacitor.capm))
 
 
 def kit_side(kit, value_pf):

@@ -1,13 +1,15 @@
 from dataclasses import dataclass, field
 from pathlib import Path
+from string import digits
 
 import klayout.db as db
 
 CELLS = ("dtpair", "vdba")
 INPUTS = ("p", "n")
 CONNECTIONS = (("nwell", "ntap"), ("ntap", "licon"), ("ptap", "licon"), ("psd", "licon"), ("nsd", "licon"),
-               ("poly", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"))
-LABELS = {"met1.label": "met1", "met2.label": "met2"}
+               ("poly", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
+               ("met2", "via2"), ("via2", "met3"))
+LABELS = {"met1.label": "met1", "met2.label": "met2", "met3.label": "met3"}
 
 # closing distance used only to point at a gap in an open ring
 GAP_SEARCH_NM = 1000
@@ -28,6 +30,11 @@ class Instance:
     @property
     def dtmos(self):
         return self.body == self.gate
+
+    @property
+    def device(self):
+        """The device that this instance is a unit of: its name without the trailing unit number."""
+        return self.name.rstrip(digits) or self.name
 
 
 @dataclass(eq=False)
@@ -80,6 +87,11 @@ def coordinates(x, y):
 
 def place(x, y):
     return f"{coordinates(x, y)} um"
+
+
+def listed(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
 
 
 def check(kit, folder, cells=CELLS):
@@ -179,7 +191,8 @@ class Extraction:
     def __init__(self, kit, layout, top):
         self.layout, self.top = layout, top
         indices = {name: layout.layer(*kit.layer(name)) for name in
-                   ("nwell", "diff", "tap", "poly", "licon", "nsdm", "psdm", "li", "mcon", "met1", "via", "met2")}
+                   ("nwell", "diff", "tap", "poly", "licon", "nsdm", "psdm", "li", "mcon", "met1", "via", "met2", "via2",
+                    "met3")}
         label_indices = {name: layout.layer(*kit.layer(name)) for name in LABELS}
 
         # labels of the top cell only, taken before the flattening brings in those of subcells
@@ -207,7 +220,8 @@ class Extraction:
         layers.update(derived)
         self.l2n.extract_devices(db.DeviceExtractorMOS4Transistor("PFET"),
                                  {"SD": layers["psd"], "G": layers["pgate"], "P": layers["poly"], "W": layers["nwell"]})
-        for name in ("nwell", "ntap", "ptap", "psd", "nsd", "poly", "licon", "li", "mcon", "met1", "via", "met2"):
+        for name in ("nwell", "ntap", "ptap", "psd", "nsd", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2",
+                     "met3"):
             self.l2n.connect(layers[name])
         for first, second in CONNECTIONS:
             self.l2n.connect(layers[first], layers[second])
@@ -262,6 +276,9 @@ class Extraction:
             islands.append(island)
         return islands
 
+    def on_inputs(self, pfet):
+        return any(name in self.names.get(pfet.gate, ()) for name in INPUTS)
+
     def describe(self, net):
         if net is None:
             return "no net"
@@ -279,7 +296,9 @@ class Extraction:
     def match(self, instances):
         """Pair each netlist pfet with a drawn one on the same nets, equal ones from left to right. Where
         unlabelled nets leave several drawn pfets open to one instance whose well is not on its gate (a bulk-driven
-        pfet), one whose well is on that instance's body is taken first, and only then any."""
+        pfet), one whose well is on that instance's body is taken first, and only then any. Unlabelled nets can
+        pair an instance with a unit of another device on the same labelled nets, so the islands are judged by
+        their drawn nets."""
         free = list(self.pfets)
         missing = list(instances)
         for by_body in (True, False):
@@ -320,8 +339,7 @@ class Extraction:
             if not island.pfets:
                 findings.append(f"{where} holds no pfet")
             elif len(island.pfets) > 1:
-                findings.append(f"{where} holds {len(island.pfets)} pfets: "
-                                f"{', '.join(str(pfet) for pfet in island.pfets)}")
+                findings += self.shared(where, island)
             if island.pfets and not island.tapped:
                 findings.append(f"{where} has no n-tap for {', '.join(str(pfet) for pfet in island.pfets)}")
 
@@ -347,22 +365,42 @@ class Extraction:
         tied = sum(1 for island in self.islands
                    if island.tapped and any(pfet.gate is not None and pfet.body == pfet.gate for pfet in island.pfets))
         others = len(self.islands) - tied
-        dtmos = sum(1 for instance in instances if instance.dtmos)
-        if tied != dtmos:
-            findings.append(f"{cell}: {plural(tied, 'n-well island')} tied to the gate of its pfet against "
-                            f"{plural(dtmos, 'DTMOS device')} in the netlist")
-        if others != len(instances) - dtmos:
-            findings.append(f"{cell}: {plural(others, 'other n-well island')} against "
-                            f"{plural(len(instances) - dtmos, 'other pfet')} in the netlist")
+        dtmos = [instance for instance in instances if instance.dtmos]
+        bulk = [instance for instance in instances if not instance.dtmos]
+        findings += counted(f"{cell}: {plural(tied, 'n-well island')} tied to the gates of their pfets", tied,
+                            dtmos, "DTMOS")
+        findings += counted(f"{cell}: {plural(others, 'other n-well island')}", others, bulk, "other")
 
         closed, ring_findings = self.ring(cell)
         return Result(cell, tuple(findings + ring_findings), tied, others, closed)
+
+    def shared(self, where, island):
+        """Findings for an island of several pfets, which must all be units of one device off the input pair."""
+        listing = ", ".join(str(pfet) for pfet in island.pfets)
+        if any(self.on_inputs(pfet) for pfet in island.pfets):
+            return [f"{where} holds {len(island.pfets)} pfets, and an input pair unit must have an island of its "
+                    f"own: {listing}"]
+        findings = []
+        unknown = [str(pfet) for pfet in island.pfets if pfet.instance is None]
+        if unknown:
+            findings.append(f"{where} holds {len(island.pfets)} pfets, and their device cannot be told because "
+                            f"{listed(unknown)} {'is' if len(unknown) == 1 else 'are'} not in the netlist")
+        # units of one device are on the same nets, labelled or joined; the names are only for the message
+        def net(key):
+            return frozenset(self.names[key]) if key in self.names else key
+
+        nets = {(net(pfet.gate), net(pfet.body), frozenset((net(pfet.drain), net(pfet.source))))
+                for pfet in island.pfets}
+        if len(nets) > 1:
+            devices = sorted({pfet.instance.device for pfet in island.pfets if pfet.instance})
+            findings.append(f"{where} holds units of the devices {listed(devices)}: {listing}")
+        return findings
 
     def ring(self, cell):
         inputs = [name for name in INPUTS if any(name in names for names in self.names.values())]
         if not inputs:
             raise WellsError(f"{cell}: no label {' or '.join(INPUTS)} on metal, so the input pair cannot be found")
-        pair = [pfet for pfet in self.pfets if any(name in self.names.get(pfet.gate, ()) for name in INPUTS)]
+        pair = [pfet for pfet in self.pfets if self.on_inputs(pfet)]
         if not pair:
             raise WellsError(f"{cell}: no pfet has its gate on {' or '.join(inputs)}, so the input pair cannot be "
                              f"found")
@@ -387,6 +425,17 @@ class Extraction:
             findings.append(f"{cell}: no closed p+ tap ring encloses the input pair "
                             f"{', '.join(str(pfet) for pfet in pair)}")
         return False, findings
+
+
+def counted(subject, islands, instances, kind):
+    """Islands of one kind against the instances of that kind. Units of one device may share an island and devices
+    never do, so there are at least as many islands as devices and at most as many as units."""
+    devices = {instance.device for instance in instances}
+    if islands > len(instances):
+        return [f"{subject} against {plural(len(instances), f'{kind} unit')} in the netlist"]
+    if islands < len(devices):
+        return [f"{subject} against {plural(len(devices), f'{kind} device')} in the netlist"]
+    return []
 
 
 def enclosing(region, inside):

@@ -8,20 +8,77 @@ from necova.equations import EquationError, FitError, WeakInversion, fit, therma
 from necova.gmid import Table, TableError
 from necova.kits import load
 from necova.spice import run_ngspice
-from single_device import device_deck, operating_point, printed
+from single_device import devices_deck, operating_points, printed
 
 DEVICES = [("sky130", "pfet"), ("sky130", "nfet"), ("sg13g2", "pfet"), ("sg13g2", "nfet")]
 GEOMETRY = {"sky130": (5, 2), "sg13g2": (5, 2)}
 LONG = {"sky130": (2, 4), "sg13g2": (2, 5)}
+FRACTIONS = (1 / 3, 2 / 3)
+BELOW = (0.2, 0.12)
+STEP = 1e-3
+
+
+def fitted(tables_folder, geometry):
+    found = {}
+    for kit_name, role in DEVICES:
+        width, length = geometry[kit_name]
+        found[(kit_name, role)] = fit(Table(load(kit_name), tables_folder), role, "tt", 27, length, width)
+    return found
 
 
 @pytest.fixture(scope="module")
 def fits(tables_folder):
+    return fitted(tables_folder, GEOMETRY)
+
+
+@pytest.fixture(scope="module")
+def long_fits(tables_folder):
+    return fitted(tables_folder, LONG)
+
+
+def biases(kit_name, fits, long_fits, tables_folder):
+    """Every single-device operating point of the comparisons below, by test and case, all at tt and 27 C."""
+    thermal = thermal_voltage(27)
     found = {}
-    for kit_name, role in DEVICES:
+    for role in ("pfet", "nfet"):
         width, length = GEOMETRY[kit_name]
-        found[(kit_name, role)] = fit(Table(load(kit_name), tables_folder), role, "tt", 27, length, width)
+        short = dict(role=role, width_um=width, length_um=length, tie="source", vds=0.2)
+        law = fits[(kit_name, role)]
+        low, high = law.plateau_v
+        for fraction in FRACTIONS:
+            found["weak", role, fraction] = dict(short, vgs=round(low + fraction * (high - low), 4))
+        for below in BELOW:
+            found["below", role, below] = dict(short, vgs=round(law.threshold_v - below, 4))
+
+        width, length = LONG[kit_name]
+        long_law = long_fits[(kit_name, role)]
+        for name, vgs in (("plateau", round(sum(long_law.plateau_v) / 2, 4)),
+                          ("threshold", round(long_law.threshold_v - 0.15, 4))):
+            for vds in (thermal, 6 * thermal):
+                found[name, role, vds] = dict(role=role, width_um=width, length_um=length, tie="source", vgs=vgs,
+                                              vds=vds)
+
+    width, length = GEOMETRY[kit_name]
+    vsg = round(Table(load(kit_name), tables_folder).vgs_at("pfet", "tt", 27, "gate", length, width, 0.2, 1e-10), 4)
+    for vgs in (vsg - STEP, vsg + STEP):
+        found["gate tied", vgs] = dict(role="pfet", width_um=width, length_um=length, tie="gate", vgs=vgs,
+                                      vds=0.2)
     return found
+
+
+@pytest.fixture(scope="module")
+def simulated(fits, long_fits, tables_folder, tmp_path_factory):
+    """Drain currents at every bias of a kit from one ngspice run, made when a test first asks for the kit."""
+    found = {}
+
+    def get(kit_name):
+        if kit_name not in found:
+            points = biases(kit_name, fits, long_fits, tables_folder)
+            currents = operating_points(load(kit_name), tmp_path_factory.mktemp(f"points_{kit_name}"), "tt", 27,
+                                        points)
+            found[kit_name] = {key: (points[key], currents[key]) for key in points}
+        return found[kit_name]
+    return get
 
 
 def test_thermal_voltage_is_kt_over_q():
@@ -42,84 +99,63 @@ def miss_if(condition, reason=MODERATE):
 
 
 @pytest.mark.parametrize("kit_name,role", DEVICES)
-@pytest.mark.parametrize("fraction", [1 / 3, 2 / 3])
-def test_weak_inversion_current_within_ten_percent(kit_name, role, fraction, fits, tmp_path):
+@pytest.mark.parametrize("fraction", FRACTIONS)
+def test_weak_inversion_current_within_ten_percent(kit_name, role, fraction, fits, simulated):
     law = fits[(kit_name, role)]
-    width, length = GEOMETRY[kit_name]
-    low, high = law.plateau_v
-    vgs = round(low + fraction * (high - low), 4)
-    current, _ = operating_point(load(kit_name), role, tmp_path, process="tt", temperature=27, width_um=width,
-                                 length_um=length, tie="source", vgs=vgs, vds=0.2)
-    assert law.drain_current(vgs, 0.2) == pytest.approx(current, rel=0.10)
+    bias, current = simulated(kit_name)["weak", role, fraction]
+    assert law.drain_current(bias["vgs"], 0.2) == pytest.approx(current, rel=0.10)
 
 
 @pytest.mark.parametrize("kit_name,role,below", [
     pytest.param(kit_name, role, below, marks=miss_if((kit_name, role, below) in BELOW_THRESHOLD_MISSES))
-    for below in (0.2, 0.12) for kit_name, role in DEVICES])
-def test_current_below_threshold_within_ten_percent(kit_name, role, below, fits, tmp_path):
+    for below in BELOW for kit_name, role in DEVICES])
+def test_current_below_threshold_within_ten_percent(kit_name, role, below, fits, simulated):
     law = fits[(kit_name, role)]
-    width, length = GEOMETRY[kit_name]
-    vgs = round(law.threshold_v - below, 4)
-    current, _ = operating_point(load(kit_name), role, tmp_path, process="tt", temperature=27, width_um=width,
-                                 length_um=length, tie="source", vgs=vgs, vds=0.2)
-    assert law.drain_current(vgs, 0.2) == pytest.approx(current, rel=0.10)
+    bias, current = simulated(kit_name)["below", role, below]
+    assert law.drain_current(bias["vgs"], 0.2) == pytest.approx(current, rel=0.10)
 
 
-def drain_term(kit, role, law, vgs, width, length, folder):
+def drain_term(points, name, role, law):
     thermal = thermal_voltage(27)
-    currents = []
-    for name, vds in (("low", thermal), ("high", 6 * thermal)):
-        current, _ = operating_point(kit, role, folder / name, process="tt", temperature=27, width_um=width,
-                                     length_um=length, tie="source", vgs=vgs, vds=vds)
-        currents.append(current)
+    (bias, low), (_, high) = points[name, role, thermal], points[name, role, 6 * thermal]
+    vgs = bias["vgs"]
     expected = (1 - math.exp(-1)) / (1 - math.exp(-6))
     assert expected == pytest.approx(0.632 / 0.998, rel=1e-3)
     assert law.drain_current(vgs, thermal) / law.drain_current(vgs, 6 * thermal) == pytest.approx(expected)
-    return currents[0] / currents[1], expected
+    return low / high, expected
 
 
 @pytest.mark.parametrize("kit_name,role", [
     pytest.param(kit_name, role, marks=miss_if((kit_name, role) in DRAIN_TERM_MISSES, DRAIN))
     for kit_name, role in DEVICES])
-def test_drain_term_at_one_thermal_voltage(kit_name, role, tmp_path, tables_folder):
-    kit = load(kit_name)
-    width, length = LONG[kit_name]
-    law = fit(Table(kit, tables_folder), role, "tt", 27, length, width)
-    vgs = round(sum(law.plateau_v) / 2, 4)
-    measured, expected = drain_term(kit, role, law, vgs, width, length, tmp_path)
+def test_drain_term_at_one_thermal_voltage(kit_name, role, long_fits, simulated):
+    measured, expected = drain_term(simulated(kit_name), "plateau", role, long_fits[(kit_name, role)])
     assert measured == pytest.approx(expected, rel=0.05)
 
 
 @pytest.mark.parametrize("kit_name,role", [
     pytest.param(kit_name, role, marks=miss_if((kit_name, role) in DRAIN_TERM_MISSES, DRAIN))
     for kit_name, role in DEVICES])
-def test_drain_term_below_threshold(kit_name, role, tmp_path, tables_folder):
-    kit = load(kit_name)
-    width, length = LONG[kit_name]
-    law = fit(Table(kit, tables_folder), role, "tt", 27, length, width)
-    measured, expected = drain_term(kit, role, law, round(law.threshold_v - 0.15, 4), width, length, tmp_path)
+def test_drain_term_below_threshold(kit_name, role, long_fits, simulated):
+    measured, expected = drain_term(simulated(kit_name), "threshold", role, long_fits[(kit_name, role)])
     assert measured == pytest.approx(expected, rel=0.05)
 
 
 # DTMOS slope and threshold shift
 
-def gate_tied_derivative(kit, role, process, temperature, width, length, vsg, folder, step=1e-3):
-    """g_m/I_D of a gate-tied device from two ngspice operating points a step apart."""
-    currents = []
-    for index, vgs in enumerate((vsg - step, vsg + step)):
-        current, _ = operating_point(kit, role, folder / str(index), process=process, temperature=temperature,
-                                     width_um=width, length_um=length, tie="gate", vgs=vgs, vds=0.2)
-        currents.append(current)
-    return math.log(currents[1] / currents[0]) / (2 * step)
+def gate_tied_derivative(points, vsg):
+    """g_m/I_D of a gate-tied device from two ngspice operating points a step either side of vsg."""
+    (_, low), (_, high) = points["gate tied", vsg - STEP], points["gate tied", vsg + STEP]
+    return math.log(high / low) / (2 * STEP)
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-def test_dtmos_gm_over_id_uses_the_gate_tied_slope(kit_name, fits, tables_folder, tmp_path):
+def test_dtmos_gm_over_id_uses_the_gate_tied_slope(kit_name, fits, tables_folder, simulated):
     kit = load(kit_name)
     law = fits[(kit_name, "pfet")]
     width, length = GEOMETRY[kit_name]
     vsg = round(Table(kit, tables_folder).vgs_at("pfet", "tt", 27, "gate", length, width, 0.2, 1e-10), 4)
-    measured = gate_tied_derivative(kit, "pfet", "tt", 27, width, length, vsg, tmp_path)
+    measured = gate_tied_derivative(simulated(kit_name), vsg)
 
     predicted = law.dtmos_transconductance(1.0, vsg)
     body_at_source = law.transconductance(1.0)
@@ -127,13 +163,20 @@ def test_dtmos_gm_over_id_uses_the_gate_tied_slope(kit_name, fits, tables_folder
     assert abs(body_at_source / measured - 1) > 0.15
 
 
-def threshold_at(kit, role, width, length, vbs, current, folder):
-    """V_GS at which the drain current reaches current, with the body vbs from the source (negative is forward)."""
-    text = run_ngspice(kit, device_deck(kit, role, "tt", 27, width, length, "bias", vbs=vbs, control=[
-        "dc vg 0 0.6 0.0002" if kit.device(role).polarity == "n" else "dc vs 0 0.6 0.0002",
-        f"meas dc at find v({'g' if kit.device(role).polarity == 'n' else 's'}) when "
-        f"i(vprobe)={'' if kit.device(role).polarity == 'n' else '-'}{current}"]), folder)
-    return printed(text, "at")
+def thresholds(kit, role, width, length, body_biases, current, folder):
+    """V_GS at which the drain current reaches current, for each body bias from the source (negative is
+    forward). One device for each bias sits in one deck, and each is swept in turn."""
+    polarity = kit.device(role).polarity
+    drive, node = ("vg", "g") if polarity == "n" else ("vs", "s")
+    devices = {str(index): dict(role=role, width_um=width, length_um=length, tie="bias", vbs=vbs)
+               for index, vbs in enumerate(body_biases)}
+    control = []
+    for index in devices:
+        control += [f"dc {drive}_{index} 0 0.6 0.0002",
+                    f"meas dc at_{index} find v({node}_{index}) when "
+                    f"i(vprobe_{index})={'' if polarity == 'n' else '-'}{current}"]
+    text = run_ngspice(kit, devices_deck(kit, "tt", 27, devices, control), folder)
+    return [printed(text, f"at_{index}") for index in devices]
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
@@ -143,8 +186,7 @@ def test_threshold_shift_at_a_forward_body_bias(kit_name, fits, tmp_path):
     width, length = GEOMETRY[kit_name]
     current = law.drain_current(law.threshold_v - 0.15, 0.2)
     # a pfet's body below its source is forward-biased, which the deck writes as vbs = +0.2 from the source
-    zero = threshold_at(kit, "pfet", width, length, 0.0, current, tmp_path / "zero")
-    forward = threshold_at(kit, "pfet", width, length, 0.2, current, tmp_path / "forward")
+    zero, forward = thresholds(kit, "pfet", width, length, (0.0, 0.2), current, tmp_path)
     assert law.threshold(-0.2) - law.threshold(0.0) == pytest.approx(forward - zero, abs=0.010)
     assert forward < zero
 

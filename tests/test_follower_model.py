@@ -92,14 +92,11 @@ def test_first_record_conductance_on_z(kit, first, tmp_path):
 
 # the gm bandwidth of the committed record, the model without the wiring allowance against the schematic
 
-def test_gm_bandwidth_against_the_bench(kit, table, tmp_path):
+def test_gm_bandwidth_against_the_bench(kit, table, gm_bench, tmp_path):
     schematic = replace(kit, z_wiring_ff=0.0)
     _, _, results = sizing.predict(schematic, read_record(RECORD), table, LIMITS, tmp_path / "predict",
                                    only={"typ_27c_0v50"})
-    bench = (ROOT / "benches" / "gm.sp").read_text().replace("{vdd/2}", "0.25").replace("{vdd}", "0.5")
-    title, body = bench.split("\n", 1)
-    deck = "\n".join([title, *header(kit, RECORD, "typ_27c_0v50", tmp_path)[:4], body])
-    text = run_ngspice(kit, deck, tmp_path / "bench")
+    text = gm_bench()
     simulated, capacitance = printed(text, "gm_bw_hz"), printed(text, "z_capacitance_pf")
     figures = results["typ_27c_0v50"]
     print(f"typ_27c_0v50: gm bandwidth predicted {figures['gm_bw_hz']:.0f} Hz, simulated {simulated:.0f} Hz; "

@@ -7,8 +7,6 @@ from pathlib import Path
 
 import pytest
 
-from necova.kits import load
-from necova.spice import run_ngspice
 from single_device import printed
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -110,16 +108,8 @@ def test_refusal(tmp_path, case):
 
 # hand check against the gm bench at tt, 27 C, 0.5 V
 
-def test_typical_corner_against_ngspice(tmp_path):
-    kit = load("sky130")
-    bench = (ROOT / "benches" / "gm.sp").read_text().replace("{vdd/2}", "0.25").replace("{vdd}", "0.5")
-    title, body = bench.split("\n", 1)
-    deck = "\n".join([
-        title,
-        f'.lib "{os.environ["PDK_ROOT"]}/{kit.simulation.library}" tt', ".temp 27", ".options num_threads=1",
-        f'.include "{ROOT / "build" / "sky130" / "vdba.spice"}"',
-        body])
-    simulated = printed(run_ngspice(kit, deck, tmp_path / "ngspice"), "gm_nav")
+def test_typical_corner_against_ngspice(tmp_path, gm_bench):
+    simulated = printed(gm_bench(), "gm_nav")
 
     with open(DESIGN, newline="") as stream:
         predicted = float(next(row for row in csv.DictReader(stream) if row["corner"] == CORNER)["gm_nav"])

@@ -59,8 +59,13 @@ def test_failure_names_the_leakiest_nfet():
     assert "leakiest nfet there is nb1, off-current 25.0 % of its branch current" in text
 
 
+# nfet off-current is largest at ff and 85 C, and the typical corner adds one where it is small
+LEAKY_CORNERS = ("ff_85c_0v80", "ff_85c_0v50", "typ_27c_0v50")
+
+
 def predicted_record(path, out, capsys):
-    status = main(["predict", "sg13g2", str(path), "--out", str(out)])
+    corners = [word for corner in LEAKY_CORNERS for word in ("--corner", corner)]
+    status = main(["predict", "sg13g2", str(path), "--out", str(out), *corners])
     captured = capsys.readouterr()
     return status, captured.out, captured.err
 
@@ -96,9 +101,13 @@ def test_mirror_nfet_twice_as_wide(tables_folder, tmp_path, capsys):
     assert status == 0
     status, report, errors = predicted_record(wide, out, capsys)
     before, after = leakage_table(clean), leakage_table(report)
+    assert sorted(before) == sorted(LEAKY_CORNERS)
     for corner in before:
+        print(f"nbm at {corner}: {before[corner]['nbm']:g} % at the committed width, {after[corner]['nbm']:g} % "
+              "at twice the width")
         assert after[corner]["nbm"] > before[corner]["nbm"]
     if status == 3:
+        print("the wide record fails")
         failures = [line for line in errors.splitlines() if " at " in line and "constraints fail" not in line]
         assert failures
         # the area check holds for the block as a whole, so only the corner checks name a leaky nfet
@@ -109,6 +118,7 @@ def test_mirror_nfet_twice_as_wide(tables_folder, tmp_path, capsys):
                              r"branch current", line)
     else:
         assert status == 0
+        print("the wide record passes")
         margins = report.split("Least margin of each constraint")[1]
         print(margins)
         assert re.search(r"all \d+ checks pass", report)

@@ -90,12 +90,9 @@ def test_supply_is_the_sum_of_the_branch_currents(design, predicted):
     corners, _, results = predicted
     figures = results["typ_27c_0v50"]
     unit = 10e-9 * design.bias_output_units / design.bias_diode_units / design.pfet_diode_units
-    copies = design.pfet_diode_units + design.tail_units + design.reference_copy_units
-    # the transconductor's two output branches carry the tail; the buffer's tail and replica copy run starved,
-    # so its current is the one its own ngspice characterisation draws
     # the tail sits a few U_T below vdd, where the weak-inversion drain term takes its share
     tail = design.tail_units * unit * (1 - math.exp(-figures["vds_ut"]["ptail"]))
-    nominal = (copies - design.tail_units) * unit + 2 * tail + figures["buffer_na"] * 1e-9
+    nominal = (design.pfet_diode_units + design.reference_copy_units) * unit + 2 * tail + figures["buffer_na"] * 1e-9
     assert figures["supply_na"] == pytest.approx(nominal * 1e9, rel=0.10)
 
 
@@ -148,27 +145,53 @@ def test_copy_error_at_fs_85_against_ngspice(kit, design, table, tmp_path):
 
 # constraints just past their limits
 
-def limits_with(tmp_path, row, bound, value):
+def limits_with(tmp_path, moves):
+    """The two-corner limits with each (row, bound, value) of moves written in."""
     text = TWO_CORNERS.read_text()
-    block = re.search(rf'(\[\[spec\]\]\nname = "{row}"\n(?:.*\n)*?){bound} = [-\d.]+', text)
-    assert block, f"no {bound} in row {row}"
-    text = text[:block.start()] + block.group(1) + f"{bound} = {value:.4f}" + text[block.end():]
+    for row, bound, value in moves:
+        block = re.search(rf'(\[\[spec\]\]\nname = "{row}"\n(?:.*\n)*?){bound} = [-\d.]+', text)
+        assert block, f"no {bound} in row {row}"
+        text = text[:block.start()] + block.group(1) + f"{bound} = {value:.4f}" + text[block.end():]
     path = tmp_path / "limits.toml"
     path.write_text(text)
     return path
 
 
-@pytest.mark.parametrize("row, bound, corner_value, sense", [
+MOVED = [
     ("supply_current", "max", lambda ledger: worst(ledger, "supply_current"), -1),
     ("gm", "min", lambda ledger: worst(ledger, "gm", low=True), +1),
-])
+]
+
+
+def moved_value(ledger, corner_value, sense, past):
+    return corner_value(ledger).value + sense * (0.05 if past else -0.05)
+
+
+@pytest.fixture(scope="module")
+def moved(kit, design, table, predicted, tmp_path_factory):
+    """One prediction with every row of MOVED just past its limit, and one with every row just inside. The
+    supply and gm checks read no other row's bound, so the rows can move together."""
+    _, ledger, _ = predicted
+    found = {}
+
+    def get(past):
+        if past not in found:
+            folder = tmp_path_factory.mktemp("past" if past else "inside")
+            moves = [(row, bound, moved_value(ledger, corner_value, sense, past))
+                     for row, bound, corner_value, sense in MOVED]
+            found[past] = sizing.predict(kit, design, table, limits_with(folder, moves), folder, jobs=2)
+        return found[past]
+    return get
+
+
+@pytest.mark.parametrize("row, bound, corner_value, sense", MOVED)
 @pytest.mark.parametrize("past", [True, False])
-def test_row_just_past_its_limit_fails_and_just_inside_passes(kit, design, table, predicted, tmp_path, row, bound,
-                                                              corner_value, sense, past):
+def test_row_just_past_its_limit_fails_and_just_inside_passes(predicted, moved, row, bound, corner_value, sense,
+                                                              past):
     _, ledger, _ = predicted
     check = corner_value(ledger)
-    value = check.value + sense * (0.05 if past else -0.05)
-    corners, checked, _ = sizing.predict(kit, design, table, limits_with(tmp_path, row, bound, value), tmp_path, jobs=2)
+    value = moved_value(ledger, corner_value, sense, past)
+    corners, checked, _ = moved(past)
     found = [item for item in checked.checks if item.constraint == row and item.corner == check.corner
              and not item.met]
     if past:

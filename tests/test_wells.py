@@ -6,10 +6,13 @@ import pytest
 from necova.cli import build, main
 from necova.dtpair import Dtpair
 from necova.kits import KitError, load
-from necova.layout.placement import Box
-from necova.wells import WellsError, check
+from necova.layout.dtmos import dtmos_unit
+from necova.layout.placement import Box, Placement
+from necova.layout.ring import substrate_ring
+from necova.wells import Instance, WellsError, check
 
 KIT = load("sky130")
+MODEL = KIT.device("pfet").model
 
 
 def within(box, outer):
@@ -74,8 +77,8 @@ def test_dtmos_well_where_netlist_wants_other_fails(tmp_path, capsys):
     status, _, err = run(tmp_path, capsys)
     assert status == 1
     assert "a1 at (7.425, 5.735) um has its n-tap on its gate p, and the netlist puts its body on z" in err
-    assert "6 n-well islands tied to the gate of its pfet against 5 DTMOS devices in the netlist" in err
-    assert "0 other n-well islands against 1 other pfet in the netlist" in err
+    assert "6 n-well islands tied to the gates of their pfets against 5 DTMOS units in the netlist" in err
+    assert "0 other n-well islands against 1 other device in the netlist" in err
 
 
 def test_undrawn_netlist_pfet_fails(tmp_path, capsys):
@@ -98,7 +101,8 @@ def test_two_units_in_one_island_fail(tmp_path, capsys):
     drawn(tmp_path, join)
     status, _, err = run(tmp_path, capsys)
     assert status == 1
-    assert "holds 2 pfets: a1 at (7.425, 5.735) um, b1 at (12.085, 5.735) um" in err
+    assert ("holds 2 pfets, and an input pair unit must have an island of its own: a1 at (7.425, 5.735) um, "
+            "b1 at (12.085, 5.735) um") in err
     assert "are on one net" in err
 
 
@@ -172,6 +176,78 @@ def test_ring_without_a_side_fails(tmp_path, capsys):
     status, _, err = run(tmp_path, capsys)
     assert status == 1
     assert "no closed p+ tap ring encloses the input pair a1 at (7.425, 5.735) um, b1 at" in err
+
+
+# units that share a well
+
+def packed(tmp_path, groups, lines):
+    """A cell of DTMOS units in a p+ ring, each group of (gate, drain) nets drawn as units whose wells abut, and
+    its netlist from the instance lines."""
+    unit = dtmos_unit(KIT, 2.0, 0.5)
+    placement = Placement("packed")
+    x = 0
+    for group in groups:
+        for gate, drain in group:
+            drawn = unit.moved(x, 0)
+            placement.extend(drawn.shapes)
+            for net, box in ((gate, drawn.gate_pad), (drain, drawn.drain_strip), ("s", drawn.source_strip)):
+                placement.add("met1", box, net)
+                placement.pin(net, "met1", box)
+            x += unit.well.width
+        x += KIT.rule("nwell.2a") + 130
+    shapes, _ = substrate_ring(KIT, placement.extent.grown(600), "vss")
+    placement.extend(shapes)
+
+    folder = tmp_path / "sky130"
+    folder.mkdir()
+    placement.gds(KIT, folder / "packed.gds")
+    body = "".join(f"{line} {MODEL} w=2 l=0.5\n" for line in lines)
+    (folder / "packed.spice").write_text(f".subckt packed p g da db vss\n{body}.ends packed\n")
+
+
+def test_device_is_the_name_without_its_unit_number():
+    names = {"ptail10": "ptail", "a1": "a", "dummy_left": "dummy_left", "7": "7"}
+    for name, device in names.items():
+        assert Instance(name, "d", "g", "s", "g").device == device
+
+
+@pytest.mark.parametrize("units", [("xq1", "xq2"), ("xq2", "xq1")])
+def test_units_of_one_device_share_a_well(tmp_path, capsys, units):
+    # units of one device share every net, and pieces that carry one label are one net here
+    packed(tmp_path, [[("p", "dp")], [("g", "da"), ("g", "da")]],
+           ["xa1 dp p s p"] + [f"{unit} da g s g" for unit in units])
+    status, out, err = run(tmp_path, capsys, "--cell", "packed")
+    assert (status, err) == (0, "")
+    assert out == "necova: packed: 2 DTMOS islands, 0 other islands, substrate ring closed\n"
+
+
+@pytest.mark.parametrize("drains, left, right", [(("da", "db"), "q1", "r1"), (("db", "da"), "r1", "q1")])
+def test_units_of_two_devices_in_one_well_fail(tmp_path, capsys, drains, left, right):
+    packed(tmp_path, [[("p", "dp")], [("g", drain) for drain in drains]],
+           ["xa1 dp p s p", "xq1 da g s g", "xr1 db g s g"])
+    status, _, err = run(tmp_path, capsys, "--cell", "packed")
+    assert status == 1
+    assert (f"the n-well island at (4.740, 1.605) um holds units of the devices q and r: {left} at (3.860, 1.000) "
+            f"um, {right} at (5.620, 1.000) um") in err
+    assert "2 n-well islands tied to the gates of their pfets against 3 DTMOS devices in the netlist" in err
+
+
+def test_input_pair_units_in_one_well_fail(tmp_path, capsys):
+    packed(tmp_path, [[("p", "da"), ("p", "db")]], ["xa1 da p s p", "xa2 db p s p"])
+    status, _, err = run(tmp_path, capsys, "--cell", "packed")
+    assert status == 1
+    assert ("the n-well island at (1.580, 1.605) um holds 2 pfets, and an input pair unit must have an island of "
+            "its own: a1 at (0.700, 1.000) um, a2 at (2.460, 1.000) um") in err
+    assert "units of the devices" not in err
+
+
+@pytest.mark.parametrize("drains, lacking", [(("da", "db"), "(5.620, 1.000)"), (("db", "da"), "(3.860, 1.000)")])
+def test_shared_well_with_a_pfet_the_netlist_lacks_fails(tmp_path, capsys, drains, lacking):
+    packed(tmp_path, [[("p", "dp")], [("g", drain) for drain in drains]], ["xa1 dp p s p", "xq1 da g s g"])
+    status, _, err = run(tmp_path, capsys, "--cell", "packed")
+    assert status == 1
+    assert (f"the n-well island at (4.740, 1.605) um holds 2 pfets, and their device cannot be told because a pfet "
+            f"at {lacking} um is not in the netlist") in err
 
 
 # inputs that stop the check

@@ -1,5 +1,4 @@
 import os
-from pathlib import Path
 
 import pytest
 
@@ -8,31 +7,14 @@ from necova.spice import run_ngspice
 from single_device import printed
 import zload
 
-ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 1e4
-
-
-def gm_bench(kit, folder, extra=()):
-    """z_capacitance_pf of the gm bench at tt, 27 C, 0.5 V on the schematic, with extra lines after the block."""
-    bench = (ROOT / "benches" / "gm.sp").read_text().replace("{vdd/2}", "0.25").replace("{vdd}", "0.5")
-    title, body = bench.split("\n", 1)
-    block = "xdut vdd 0 ibias p n z w vcm vdba\n"
-    assert body.count(block) == 1
-    body = body.replace(block, block + "".join(f"{line}\n" for line in extra))
-    deck = "\n".join([
-        title,
-        f'.lib "{os.environ["PDK_ROOT"]}/{kit.simulation.library}" tt', ".temp 27", ".options num_threads=1",
-        f'.include "{ROOT / "build" / "sky130" / "vdba.spice"}"',
-        body])
-    return printed(run_ngspice(kit, deck, folder), "z_capacitance_pf")
 
 
 # a known capacitor on z shows in full, so a factor of 2 or a wrong sign in the bench's formula fails
 
-def test_extra_capacitor_on_z(tmp_path):
-    kit = load("sky130")
-    alone = gm_bench(kit, tmp_path / "alone")
-    loaded = gm_bench(kit, tmp_path / "loaded", ["cextra z 0 0.5p"])
+def test_extra_capacitor_on_z(gm_bench):
+    alone = printed(gm_bench(), "z_capacitance_pf")
+    loaded = printed(gm_bench(["cextra z 0 0.5p"]), "z_capacitance_pf")
     print(f"z alone {alone:.4f} pF, with 0.5 pF added {loaded:.4f} pF")
     assert loaded - alone == pytest.approx(0.5, rel=0.02)
 

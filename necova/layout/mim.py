@@ -35,7 +35,13 @@ def mim_side(kit, side_um):
     return side
 
 
-def mim_capacitor(kit, side_um):
+LANDINGS = ("met2", "met3")
+
+
+def mim_capacitor(kit, side_um, landing="met2"):
+    """With landing="met3" the pads are the plates' own met3, for a trunk that runs onto them."""
+    if landing not in LANDINGS:
+        raise LayoutError(f"a MIM's pads land on {' or '.join(LANDINGS)}, not {landing!r}")
     side = mim_side(kit, side_um)
     grid = kit.grid_nm
 
@@ -64,7 +70,9 @@ def mim_capacitor(kit, side_um):
     bottom_via = Box(bottom_pad.left + inset, bottom_pad.bottom + inset, bottom_pad.right - inset, bottom_pad.top - inset)
     if capm.left - bottom_via.right < kit.rule("capm.8"):
         raise LayoutError("the bottom plate's via2 breaks capm.8")
-    shapes += [Shape("met3", bottom_pad), Shape("via2", bottom_via), Shape("met2", bottom_pad)]
+    shapes.append(Shape("met3", bottom_pad))
+    if landing == "met2":
+        shapes += [Shape("via2", bottom_via), Shape("met2", bottom_pad)]
 
     # top plate on met4 out to a met3 island, which keeps the spacing of another bottom plate from the capm
     strip = even(max(kit.rule("m4.1"), via3 + 2 * kit.rule("m4.3")))
@@ -84,7 +92,8 @@ def mim_capacitor(kit, side_um):
     top_via = Box(top_pad.left + inset, top_pad.bottom + inset, top_pad.right - inset, top_pad.top - inset)
     if min(top_via.left - island.left, top_via.bottom - island.bottom, island.top - top_via.top) < kit.rule("m3.4"):
         raise LayoutError("the top plate's via2 breaks m3.4")
-    shapes += [Shape("via2", top_via), Shape("met2", top_pad)]
+    if landing == "met2":
+        shapes += [Shape("via2", top_via), Shape("met2", top_pad)]
 
     # another capacitor whose outline touches this one keeps capm.2b
     extent = shapes[0].box

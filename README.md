@@ -213,38 +213,52 @@ The DTMOS pair's gate current in the netlist at sf, 85 °C on SKY130 is 4.12 pA 
 
 ## Layout of the VDBA
 
-`necova build sky130` draws the whole VDBA from the same design record as its netlist (`necova/vdba_layout.py`) and writes `build/sky130/vdba.gds` and `vdba.lef`. `views/sky130/vdba.lef` is the committed abstract. No kit PCell or macro is used. Every transistor is one unit from the kit's rule table:
+`necova build sky130` draws the whole VDBA from the same design record as its netlist (`necova/vdba_layout.py`) and writes `build/sky130/vdba.gds` and `vdba.lef`. `views/sky130/vdba.lef` is the committed abstract. No kit PCell or macro is used. The units of one device are drawn as the fingers of one diffusion (`necova/layout/fingers.py`), with the sources and drains between the gates shared and the gates joined by a contacted poly bar above the diffusion:
 
-| Unit | Drawn by | Body |
-|---|---|---|
-| DTMOS pfet | `necova/layout/dtmos.py`, `body="gate"` | its own n-well, the n-tap above the gate head tied to the gate by li |
-| bulk-driven pfet (pbz, pbw, pbr) | `necova/layout/dtmos.py`, `body="tap"` | its own n-well, the n-tap below the diffusion on a metal 1 pad, wired to z or w |
-| nfet_01v8_lvt | `necova/layout/nfet.py` | a p+ tap below the diffusion wired to vss, within 15 um (lu.2) of every point of the diffusion |
-| Miller capacitor | `necova/layout/mim.py` | cap_mim_m3_1, capm on a metal 3 bottom plate (w) under a metal 4 top plate (b1), both brought to metal 2 pads |
+| Device | Body |
+|---|---|
+| DTMOS pfet | one n-well for all the device's units, its n-tap along the bottom of the diffusion tied to the gate bar by li up the left end |
+| bulk-driven pfet (pbz, pbw, pbr) | one n-well that ends just past the diffusion, with short n-taps under it no farther apart than lu.3 allows, joined on li to a metal 1 pad on z or w; the gate bar lies outside the well |
+| nfet_01v8_lvt | a p+ tap along the bottom of the diffusion, tied to the sources by li, within 15 um (lu.2) of every point of the diffusion |
+| Miller capacitor | cap_mim_m3_1 (`necova/layout/mim.py`), capm on a metal 3 bottom plate (w) under a metal 4 top plate (b1), turned so that a metal 3 trunk from above meets each plate's pad |
 
-The input pair is the dtpair cell (ABBA with dummies, own wells, closed p+ ring on vss) at the top. The other units stand in rows of at most about 90 um, grouped by function (nfet bias, pfet copies, transconductor and reference, buffer), abutted by outlines that keep every spacing rule between any two kinds of unit. Gates go up and sources, drains and separate wells go down on metal 1 to metal 2 buses at a 1.2 um pitch, each bus starting at its leftmost connection. Each net has one vertical metal 1 track on the right that joins its buses across rows, and the ports are pinned on those tracks. The Miller capacitor sits under the rows. `doc/vdba_sky130.png` shows the layout (drawn by `doc/picture.py`).
+The floorplan (`FLOORPLAN` in `necova/vdba_layout.py`) stands the devices in nine rows:
 
-`necova check wells sky130` (run by `make build`) reads the built GDS and netlist of dtpair and vdba and fails unless every pfet owns exactly one n-well island that holds no other device, every DTMOS island's n-tap is on its own gate and every other island's on the body that the netlist gives it, and the p+ ring around the input pair is a closed polygon around every device gated by p or n. It found 48 DTMOS islands, 8 other islands and a closed ring in the VDBA of this commit.
+| Row | Devices |
+|---|---|
+| 1 | OTA nfets (nza, nmb, nla, nlb) and the input pair as the dtpair cell (ABBA with dummies, a well for each unit, closed p+ ring on vss) |
+| 2 | pfet mirror (pmz, pmd), reference replica (prd), buffer nfets (nb1, nbm, nbw) |
+| 3 | buffer pair (pbz, pbw), turned over |
+| 4 | buffer replica (pbr), buffer tail (pbt), replica copy (prs) |
+| 5 | OTA tail (ptail) and reference copy (prc), turned over |
+| 6 | buffer load (pbl) and bias diode (pbd) |
+| 7 to 9 | nfet bias: nbd's ten units in two rows of five, nrs, nrg, nbo and the clamp ncl, the first and last turned over |
 
-signoff judges drc (the kit's KLayout deck and Magic's full rules), lvs, pex with parasitics = "rc" and lef of vdba, and runs every bench on the extracted netlist. The layout of this commit is the first floorplan drawn from the second record. From `signoff run signoff/vdba_sky130.toml` on this commit, after extraction:
+A turned-over row has its gates below and its sources and drains above, so that two rows share a channel for the nets that both use. Metal 1 strips lead every gate, body pad, source and drain into the channel beside its row, where each net has one metal 2 bus. The buses lie on tracks at a 0.54 um pitch, packed by the left-edge rule, and a net whose strip from above would cross another net's strip from below takes a higher track. A net that reaches more than one channel has one vertical metal 3 trunk across the rows, in the free column nearest its connections, with a via2 on each of its buses, on the pair's buses and on a metal 2 pad on the pair's ring. Ports are pinned on their trunks, or on metal 2 where a net has none. The Miller capacitor sits at the lower right, partly over the right ends of two nfet bias rows, and no other trunk runs over it.
+
+bm (the buffer's mirror node) and z are kept short and away from w. The layout is refused when either runs beside w on one metal for more than 5 um closer than 1 um; the layout of this commit has 4.3 um of bm beside w and none of z. The drawn block is 112.72 um by 70.385 um, 7934 um², against 7999.5 um² from the sizing tool's estimate (-0.8%, `tests/test_vdba_layout.py` holds the two within 15%). `doc/vdba_sky130.png` shows the layout (drawn by `doc/picture.py`).
+
+`necova check wells sky130` (run by `make build`) reads the built GDS and netlist of dtpair and vdba and fails unless every pfet lies in one n-well island, an island holds the units of one device only (units that sit on the same nets, labelled or joined by metal, while every unit of the input pair keeps an island of its own), every DTMOS island's n-tap is on its own gate and every other island's on the body that the netlist gives it, and the p+ ring around the input pair is a closed polygon around every device gated by p or n. It found 19 DTMOS islands, 3 other islands and a closed ring in the VDBA of this commit.
+
+signoff judges drc (the kit's KLayout deck and Magic's full rules), lvs, pex with parasitics = "rc" and lef of vdba, and runs every bench on the extracted netlist. From `signoff run signoff/vdba_sky130.toml` on the layout of this commit, after extraction:
 
 | Row | Limit | SKY130 after extraction |
 |---|---|---|
-| supply_current | at most 80 nA | 65.2 nA (fs, 85 °C, 0.8 V) |
-| gm | 70 to 250 nA/V | 93.8 (sf, 85 °C, 0.5 V) to 209.6 |
-| gm_bandwidth | at least 1 kHz | missed: no pass band at sf, -40 °C, 0.5 V, ss, 85 °C, 0.8 V and tt, 85 °C, 0.8 V, and 2.8 kHz at sf, 85 °C, 0.8 V |
-| buffer_gain | at least 0.9 | 0.9974 (sf, 85 °C, 0.8 V) |
-| offset | mean ± 3σ within ±30 mV | -8.2 mV (tt, 85 °C, 0.5 V) |
-| area | at most 10000 um² | missed: 26253 um² |
-| gm_at_vcm | 70 to 250 nA/V | 93.9 (sf, 85 °C, 0.5 V) to 209.5 |
-| buffer_gain_at_vcm | at least 0.9 | 0.9971 (sf, 85 °C, 0.5 V) |
-| follower_gain | at least 0.9 | 0.9255 (fs, 85 °C, 0.8 V) |
-| follower_gain_mc | at least 0.9, every sample | 0.9097 (tt, 27 °C, 0.8 V, sample 36) |
-| follower_peaking | at most 1 dB | missed: 2.32 dB (tt, 27 °C, 0.8 V), 1.62 dB (sf, -40 °C, 0.8 V) and 1.19 dB (ff, -40 °C, 0.8 V) |
-| follower_startup | at most 10 mV | 0.24 mV (sf, -40 °C, 0.8 V) |
-| z_capacitance (stretch) | none | 0.298 to 0.429 pF |
+| supply_current | at most 80 nA | 64.8 nA (fs, 85 °C, 0.8 V) |
+| gm | 70 to 250 nA/V | 98.0 (sf, -40 °C, 0.5 V) to 209.5 |
+| gm_bandwidth | at least 1 kHz | missed: no pass band at sf, -40 °C, 0.5 V; at least 8.9 kHz at the other 21 corners |
+| buffer_gain | at least 0.9 | 1.0002 (tt, 27 °C, 0.5 V) |
+| offset | mean ± 3σ within ±30 mV | -8.9 mV (tt, 85 °C, 0.5 V) |
+| area | at most 10000 um² | 7934 um² |
+| gm_at_vcm | 70 to 250 nA/V | 96.0 (sf, -40 °C, 0.5 V) to 209.5 |
+| buffer_gain_at_vcm | at least 0.9 | 0.9989 (sf, 85 °C, 0.8 V) |
+| follower_gain | at least 0.9 | 0.9179 (fs, 85 °C, 0.8 V) |
+| follower_gain_mc | at least 0.9, every sample | 0.9307 (tt, 27 °C, 0.8 V, sample 3) |
+| follower_peaking | at most 1 dB | missed: 1.22 dB (tt, 27 °C, 0.8 V); at most 0.005 dB at the other 21 corners |
+| follower_startup | at most 10 mV | 0.17 mV (tt, -40 °C, 0.8 V) |
+| z_capacitance (stretch) | none | 0.225 to 0.341 pF |
 
-Extraction costs follower_peaking and gm_bandwidth, which the schematic meets. z's own capacitance rises from 0.12 to 0.28 pF to 0.30 to 0.43 pF with the wiring of the first floorplan, far above the sizing tool's 40 fF allowance, and the current into 1 pF then peaks below 3 dB under gm at three corners. The peak comes from the coupling capacitance between the buffer's nodes, as in the first layout, where removing every coupling capacitance between two signal nets from the extracted netlist took the follower's peak from 1.90 dB to 0.19 dB at sf, -40 °C, 0.8 V, and removing only those of bm (the buffer's mirror node) to 0.87 dB. The area is more than twice the row's limit, because every unit keeps its full outline and each row has two bus bundles.
+Two rows miss after extraction, each at one corner. At sf, -40 °C, 0.5 V z holds 0.336 pF of its own, and the same extracted netlist opens a pass band when 10 fF is taken off z (6.7 kHz). About 25 fF of z's layout capacitance is the n-wells of pbz and pbr to the substrate and 8 fF the gates' poly over those wells, which the sizing tool's 40 fF wiring allowance does not hold. The peak at tt, 27 °C, 0.8 V is the buffer's phase margin with the layout's capacitance on w (the n-well of pbw) and bm. It falls to 0 dB with 40 fF more between b1 and w, and to 0.79 dB with every grounded capacitance on w taken out, while taking out every coupling between two signal nets raises it to 1.46 dB. Both call for a new record, with the wells' capacitance in the tool's model.
 
 The layout faults, each a patch under `tests/faults/` that signoff applies to a copy of the project before it builds the layout again:
 
