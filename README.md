@@ -236,11 +236,11 @@ The floorplan (`FLOORPLAN` in `necova/vdba_layout.py`) stands the devices in nin
 
 A turned-over row has its gates below and its sources and drains above, so that two rows share a channel for the nets that both use. Metal 1 strips lead every gate, body pad, source and drain into the channel beside its row, where each net has one metal 2 bus. The buses lie on tracks at a 0.54 um pitch, packed by the left-edge rule, and a net whose strip from above would cross another net's strip from below takes a higher track. A net that reaches more than one channel has one vertical metal 3 trunk across the rows, in the free column nearest its connections, with a via2 on each of its buses, on the pair's buses and on a metal 2 pad on the pair's ring. Ports are pinned on their trunks, or on metal 2 where a net has none. The Miller capacitor sits at the lower right, partly over the right ends of two nfet bias rows, and no other trunk runs over it.
 
-bm (the buffer's mirror node) and z are kept short and away from w. The layout is refused when either runs beside w on one metal for more than 5 um closer than 1 um; the layout of this commit has 4.3 um of bm beside w and none of z. The drawn block is 112.72 um by 70.385 um, 7934 um², against 7999.5 um² from the sizing tool's estimate (-0.8%, `tests/test_vdba_layout.py` holds the two within 15%). `doc/vdba_sky130.png` shows the layout (drawn by `doc/picture.py`).
+bm (the buffer's mirror node) and z are kept short and away from w. The layout is refused when either runs beside w on one metal for more than 5 um closer than 1 um; the layout of this commit has 4.3 um of bm beside w and none of z. The drawn block is 112.72 um by 70.385 um, 7934 um² (`necova build sky130`), against 7999.5 um² from the sizing tool's estimate (-0.8%, `tests/test_vdba_layout.py` holds the two within 15%). `doc/vdba_sky130.png` shows the layout (drawn by `doc/picture.py`).
 
 `necova check wells sky130` (run by `make build`) reads the built GDS and netlist of dtpair and vdba and fails unless every pfet lies in one n-well island, an island holds the units of one device only (units that sit on the same nets, labelled or joined by metal, while every unit of the input pair keeps an island of its own), every DTMOS island's n-tap is on its own gate and every other island's on the body that the netlist gives it, and the p+ ring around the input pair is a closed polygon around every device gated by p or n. It found 19 DTMOS islands, 3 other islands and a closed ring in the VDBA of this commit.
 
-signoff judges drc (the kit's KLayout deck and Magic's full rules), lvs, pex with parasitics = "rc" and lef of vdba, and runs every bench on the extracted netlist. From `signoff run signoff/vdba_sky130.toml` on the layout of this commit, after extraction:
+signoff judges drc (the kit's KLayout deck and Magic's full rules), lvs, pex with parasitics = "c" and lef of vdba, and runs every bench on the extracted netlist. Wire resistance is left out because it moved no figure: the follower bench at tt, 27 °C, 0.8 V and the gm bench at sf, -40 °C, 0.5 V gave the same figures to three digits on the "c" and "rc" extractions of this layout, and every extracted run was four times slower with "rc". The table is from `signoff run signoff/vdba_sky130.toml` with parasitics = "rc" on the layout of this commit, after extraction:
 
 | Row | Limit | SKY130 after extraction |
 |---|---|---|
@@ -258,7 +258,7 @@ signoff judges drc (the kit's KLayout deck and Magic's full rules), lvs, pex wit
 | follower_startup | at most 10 mV | 0.17 mV (tt, -40 °C, 0.8 V) |
 | z_capacitance (stretch) | none | 0.225 to 0.341 pF |
 
-Two rows miss after extraction, each at one corner. At sf, -40 °C, 0.5 V z holds 0.336 pF of its own, and the same extracted netlist opens a pass band when 10 fF is taken off z (6.7 kHz). About 25 fF of z's layout capacitance is the n-wells of pbz and pbr to the substrate and 8 fF the gates' poly over those wells, which the sizing tool's 40 fF wiring allowance does not hold. The peak at tt, 27 °C, 0.8 V is the buffer's phase margin with the layout's capacitance on w (the n-well of pbw) and bm. It falls to 0 dB with 40 fF more between b1 and w, and to 0.79 dB with every grounded capacitance on w taken out, while taking out every coupling between two signal nets raises it to 1.46 dB. Both call for a new record, with the wells' capacitance in the tool's model.
+Two rows miss after extraction, each at one corner. The figures that follow come from ngspice runs of the bench's own deck at that corner on signoff's extracted netlist, with a capacitor added or parasitic capacitors taken out. At sf, -40 °C, 0.5 V z holds 0.336 pF of its own, and a pass band opens when 10 fF is taken off z (6.7 kHz). About 25 fF of z's layout capacitance is the n-wells of pbz and pbr to the substrate and 8 fF the gates' poly over those wells (the drawn areas at Magic's capacitances per area), which the sizing tool's 40 fF wiring allowance does not hold. The peak at tt, 27 °C, 0.8 V is the buffer's phase margin with the layout's capacitance on w (the n-well of pbw) and bm. It falls to 0 dB with 40 fF more between b1 and w, and to 0.79 dB with every grounded capacitance on w taken out, while taking out every coupling between two signal nets raises it to 1.46 dB. Both call for a new record, with the wells' capacitance in the tool's model.
 
 The layout faults, each a patch under `tests/faults/` that signoff applies to a copy of the project before it builds the layout again:
 
