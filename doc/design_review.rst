@@ -300,7 +300,9 @@ runs after extraction. SG13G2 has no layout yet.
        buffer and the OTA's output drains at every corner, adds the kit's
        wiring allowance (40 fF) and reads the gm bandwidth as the gm bench
        does. The record holds 160 um² of bulk-driven gate on z.
-     - gm_bandwidth and z_capacitance at every corner;
+     - gm_bandwidth and z_capacitance at every corner (after extraction
+       still no pass band at sf, -40 °C, 0.5 V, where the wells on z add
+       about 25 fF that the model leaves out; signoff/pending);
        ``tests/test_follower_model.py`` (bandwidth against the bench within
        15%) and ``tests/test_z_capacitance.py`` (one 10/8 unit, AC against a
        transient run).
@@ -341,7 +343,9 @@ runs after extraction. SG13G2 has no layout yet.
        and z use two channels each and one short metal 3 trunk, and the
        layout is refused when bm or z runs beside w on one metal for more
        than 5 um closer than 1 um.
-     - follower_peaking after extraction at every corner;
+     - follower_peaking after extraction at every corner, still 1.22 dB at
+       tt, 27 °C, 0.8 V, where the buffer's phase margin with the wells and
+       wiring on w and bm sets the peak (signoff/pending);
        ``tests/test_vdba_layout.py`` (the block, and a run of bm beside w
        5 nm past the limit).
    * - DR29, DR33
@@ -361,9 +365,12 @@ runs after extraction. SG13G2 has no layout yet.
        while the first whole block took 4068 s on two cores.
      - medium
      - Tests share one model load for several devices and one prediction
-       for several limit cases, and the table step uses every core of its
-       affinity instead of subtracting the machine's load.
-     - The two-core CI time in the closing note of each issue.
+       for several limit cases, the table step uses every core of its
+       affinity instead of subtracting the machine's load, and the SKY130
+       extraction leaves out wire resistance, which moved no figure and made
+       every extracted run four times slower.
+     - The two-core CI time in the closing note of each issue: 2319 s on a
+       clean clone of the first packed layout.
    * - R2-1
      - With w fed back to n and p held at vcm, as in a VDBA filter, z and w
        rest at vcm, yet the gm and buffer_gain rows hold z at 0.25 V and
