@@ -224,6 +224,9 @@ def vdba_placement(kit, design, floorplan=FLOORPLAN):
     half_via, half_via2 = kit.rule("via.1a") // 2, kit.rule("via2.1a") // 2
     trunk_width = kit.rule("via2.1a") + 2 * kit.rule("m3.4")
     trunk_width += trunk_width % (2 * kit.grid_nm)
+    if TRUNK_PITCH - trunk_width < kit.rule("m3.2") or TRACK_PITCH - width < kit.rule("m2.2"):
+        raise LayoutError(f"the trunk pitch of {TRUNK_PITCH} nm or the track pitch of {TRACK_PITCH} nm breaks "
+                          f"m3.2 or m2.2 on {kit.name}")
     rows = rows_of(kit, design, floorplan)
 
     # first pass: rows at their own heights with empty channels, to find each net's levels and places

@@ -169,3 +169,12 @@ def test_wells_check_finds_a_bulk_well_on_the_wrong_net(tmp_path, kit, design, c
     status, output = wells(tmp_path, kit, design, Edited(design, misplaced), capsys)
     assert status == 1
     assert "has its n-tap on w, and the netlist puts its body on z" in output.err
+
+
+def test_a_trunk_pitch_below_the_metal_3_spacing_is_refused(kit, design, monkeypatch):
+    trunk = kit.rule("via2.1a") + 2 * kit.rule("m3.4")
+    monkeypatch.setattr("necova.vdba_layout.TRUNK_PITCH", trunk + kit.rule("m3.2") - 5)
+    with pytest.raises(LayoutError, match="breaks m3.2 or m2.2"):
+        vdba_placement(kit, design)
+    monkeypatch.setattr("necova.vdba_layout.TRUNK_PITCH", trunk + kit.rule("m3.2"))
+    vdba_placement(kit, design)

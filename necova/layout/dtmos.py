@@ -6,26 +6,20 @@ from .placement import Box, LayoutError, Shape
 @dataclass(frozen=True)
 class Unit:
     """A drawn transistor, origin at the lower left of its diffusion. The caller runs metal 1 straight up or
-    down from the source and drain strips, straight up from the gate pad and straight down from the body pad,
-    and two units whose outlines touch are clean."""
+    down from the source and drain strips and straight up from the gate pad, and two units whose outlines
+    touch are clean."""
 
     shapes: tuple
-    well: Box                 # None for a device on the substrate
+    well: Box
     source_strip: Box
     drain_strip: Box
     gate_pad: Box
-    body_pad: Box = None      # None where the body is tied inside the unit
-    outline: Box = None
+    outline: Box
 
     def moved(self, dx, dy):
-        def move(box):
-            return None if box is None else box.moved(dx, dy)
-
-        return Unit(tuple(shape.moved(dx, dy) for shape in self.shapes), move(self.well), move(self.source_strip),
-                    move(self.drain_strip), move(self.gate_pad), move(self.body_pad), move(self.outline))
-
-
-BODIES = ("gate", "tap")
+        return Unit(tuple(shape.moved(dx, dy) for shape in self.shapes), self.well.moved(dx, dy),
+                    self.source_strip.moved(dx, dy), self.drain_strip.moved(dx, dy), self.gate_pad.moved(dx, dy),
+                    self.outline.moved(dx, dy))
 
 
 def cuts(start, end, size, space, margin):
@@ -96,11 +90,8 @@ def snap(value, grid=5):
     return value - value % grid
 
 
-def dtmos_unit(kit, width_um, length_um, body="gate"):
-    """A pfet in its own n-well. With body="gate" the n-tap above the gate head is tied to the gate (DTMOS),
-    with body="tap" the n-tap lies below the diffusion under the gate and is brought out as body_pad."""
-    if body not in BODIES:
-        raise LayoutError(f"body must be one of {', '.join(BODIES)}, not {body!r}")
+def dtmos_unit(kit, width_um, length_um):
+    """A pfet in its own n-well, the n-tap above the gate head tied to the gate (DTMOS)."""
     width, length = round(width_um * 1000), round(length_um * 1000)
     kind = kit.device("pfet")
     if width < round(kind.min_width_um * 1000) or length < round(kind.min_length_um * 1000):
@@ -113,7 +104,6 @@ def dtmos_unit(kit, width_um, length_um, body="gate"):
     mcon, mcon_space = kit.rule("ct.1"), kit.rule("ct.2")
     li_over = kit.rule("li.5")
     m1_over = kit.rule("m1.5")
-    strip = wire_width(kit)
 
     # the contact sits as far from the gate as from the diffusion edge
     side = 2 * 140 + licon
@@ -147,43 +137,17 @@ def dtmos_unit(kit, width_um, length_um, body="gate"):
     gate_pad = Box(side, mcon_bottom - m1_over, side + length, mcon_bottom + mcon + m1_over)
     tap_height = licon + 2 * kit.rule("licon.7")
 
-    if body == "gate":
-        # n-tap that ties the well to the gate
-        tap_bottom = width + 800
-        tap = add("tap", 0, tap_bottom, total, tap_bottom + tap_height)
-        nsdm = add_box("nsdm", tap.grown(kit.rule("nsd.5b")))
-        if nsdm.bottom - (contact_bottom + licon) < kit.rule("licon.9") or tap_bottom - poly_top < kit.rule("poly.5"):
-            raise LayoutError("the well tap breaks licon.9 or poly.5")
-        for left in gate_columns:
-            add("licon", left, tap_bottom + kit.rule("licon.7"), left + licon, tap_bottom + kit.rule("licon.7") + licon)
-        add("li", side, contact_bottom - li_over, side + length, tap_bottom + kit.rule("licon.7") + licon + li_over)
-        body_pad = None
-        well = Box(-kit.rule("difftap.8"), -kit.rule("difftap.8"), total + kit.rule("difftap.10"),
-                   tap.top + kit.rule("difftap.10"))
-    else:
-        add("li", side, contact_bottom - li_over, side + length, gate_pad.top)
-
-        # body pad between the source and drain strips
-        source, drain = strips
-        pad_left, pad_right = source.right + kit.rule("m1.2"), drain.left - kit.rule("m1.2")
-        if pad_right - pad_left < strip:
-            raise LayoutError(f"L = {length_um:g} um leaves no room for a {strip} nm body strip between the source "
-                              f"and drain strips")
-
-        # n-tap under the gate, below the poly end and clear of the p+ implant
-        tap_top = -max(kit.rule("difftap.3"), kit.rule("poly.8") + kit.rule("poly.5"),
-                       kit.rule("psd.5a") + kit.rule("nsd.5b"))
-        tap = add("tap", side, tap_top - tap_height, side + length, tap_top)
-        add_box("nsdm", tap.grown(kit.rule("nsd.5b")))
-        cut_bottom = tap.bottom + kit.rule("licon.7")
-        for left in cuts(side, side + length, licon, licon_space, kit.rule("licon.7")):
-            add("licon", left, cut_bottom, left + licon, cut_bottom + licon)
-        add("li", side, cut_bottom - li_over, side + length, cut_bottom + licon + li_over)
-        for left in cuts(pad_left, pad_right, mcon, mcon_space, m1_over):
-            add("mcon", left, cut_bottom, left + mcon, cut_bottom + mcon)
-        body_pad = Box(pad_left, cut_bottom - m1_over, pad_right, cut_bottom + mcon + m1_over)
-        well = Box(-kit.rule("difftap.8"), tap.bottom - kit.rule("difftap.10"), total + kit.rule("difftap.8"),
-                   max(width + kit.rule("difftap.8"), poly_top, npc_box.top))
+    # n-tap that ties the well to the gate
+    tap_bottom = width + 800
+    tap = add("tap", 0, tap_bottom, total, tap_bottom + tap_height)
+    nsdm = add_box("nsdm", tap.grown(kit.rule("nsd.5b")))
+    if nsdm.bottom - (contact_bottom + licon) < kit.rule("licon.9") or tap_bottom - poly_top < kit.rule("poly.5"):
+        raise LayoutError("the well tap breaks licon.9 or poly.5")
+    for left in gate_columns:
+        add("licon", left, tap_bottom + kit.rule("licon.7"), left + licon, tap_bottom + kit.rule("licon.7") + licon)
+    add("li", side, contact_bottom - li_over, side + length, tap_bottom + kit.rule("licon.7") + licon + li_over)
+    well = Box(-kit.rule("difftap.8"), -kit.rule("difftap.8"), total + kit.rule("difftap.10"),
+               tap.top + kit.rule("difftap.10"))
 
     # gate to metal 1
     for left in cuts(side, side + length, mcon, mcon_space, m1_over):
@@ -192,6 +156,6 @@ def dtmos_unit(kit, width_um, length_um, body="gate"):
     shapes.append(Shape("nwell", well))
     shapes.append(Shape("lvtn", well))
     outline = well.grown(half_spacing(kit))
-    for box in [shape.box for shape in shapes] + [pad for pad in (gate_pad, body_pad) if pad]:
+    for box in [shape.box for shape in shapes] + [gate_pad]:
         outline = outline.joined(box)
-    return Unit(tuple(shapes), well, strips[0], strips[1], gate_pad, body_pad, outline)
+    return Unit(tuple(shapes), well, strips[0], strips[1], gate_pad, outline)
