@@ -297,14 +297,18 @@ runs after extraction. SG13G2 has no layout yet.
        came within 3 dB of gm at three 0.5 V corners.
      - high
      - ``necova size`` predicts the admittance on z from an AC run of the
-       buffer and the OTA's output drains at every corner, adds the kit's
-       wiring allowance (40 fF) and reads the gm bandwidth as the gm bench
-       does. The record holds 160 um² of bulk-driven gate on z.
-     - gm_bandwidth and z_capacitance at every corner (after extraction
-       still no pass band at sf, -40 °C, 0.5 V, where the wells on z add
-       about 25 fF that the model leaves out; signoff/pending);
-       ``tests/test_follower_model.py`` (bandwidth against the bench within
-       15%) and ``tests/test_z_capacitance.py`` (one 10/8 unit, AC against a
+       buffer and the OTA's output drains at every corner, with the kit's
+       layout capacitance (on SKY130 read from the extraction of the drawn
+       block), reads the gm bandwidth as the gm bench does, and holds the
+       peak of the current into 1 pF 3% above the bench's line. The second
+       record (160 um² of bulk-driven gate on z) had no pass band after
+       extraction at sf, -40 °C, 0.5 V; the third holds 64 um².
+     - gm_bandwidth and z_capacitance at every corner after extraction
+       (14.5 kHz at sf, -40 °C, 0.5 V); ``tests/test_follower_model.py``
+       and ``tests/test_bench_agreement.py`` (bandwidth against the
+       schematic within 15% and 25%), ``tests/test_layout_allowance.py``
+       (the allowance and band_peak against hand sums) and
+       ``tests/test_z_capacitance.py`` (one 10/8 unit, AC against a
        transient run).
    * - DR27, DR32
      - In feedback the first record's pair rested 44 mV apart at fs, 85 °C,
@@ -329,10 +333,11 @@ runs after extraction. SG13G2 has no layout yet.
      - The z budget leaves the buffer's matching to the area that fits on z,
        and the plan gave two sizes for the replica.
      - high
-     - The replica is its own device (2/16, two units at 2/3 of the pair's
-       units and 1 nA), and the buffer's 3σ follows from the pair's area on
-       z (19.5 mV at tt, 27 °C for 2/16, three units). The bands and the
-       reference's margin are predicted with it.
+     - The replica is its own device (2/8, one unit at 1 nA in the third
+       record), and the buffer's 3σ follows from the pair's area on z
+       (25.3 mV at tt, 27 °C for 2/8, three units; 19.5 mV for the second
+       record's 2/16). The bands and the reference's margin are predicted
+       with it.
      - vcm_band and vcm_spread checks of ``necova size``, follower_gain_mc.
    * - DR28
      - Wiring coupling on the buffer's mirror node bm peaked the follower by
@@ -343,9 +348,10 @@ runs after extraction. SG13G2 has no layout yet.
        and z use two channels each and one short metal 3 trunk, and the
        layout is refused when bm or z runs beside w on one metal for more
        than 5 um closer than 1 um.
-     - follower_peaking after extraction at every corner, still 1.22 dB at
-       tt, 27 °C, 0.8 V, where the buffer's phase margin with the wells and
-       wiring on w and bm sets the peak (signoff/pending);
+     - follower_peaking after extraction at every corner: the second
+       record still peaked by 1.22 dB at tt, 27 °C, 0.8 V, from its buffer's
+       own 3.3 dB peak, and the third record, whose buffer the tool holds to
+       1 dB with the layout capacitance, gives 0 dB at every corner;
        ``tests/test_vdba_layout.py`` (the block, and a run of bm beside w
        5 nm past the limit).
    * - DR29, DR33

@@ -74,6 +74,32 @@ class Response:
         return min(self.gain(start, start + span) for start in starts)
 
 
+BUFFER_NETS = ("z", "w", "b1", "bm", "vg", "bt", "rs")
+OTA_NETS = ("da", "db", "pm")
+
+
+def layout_capacitances(kit, nets=BUFFER_NETS):
+    """The kit's layout capacitances that join two of nets, or one of them to the substrate, each checked."""
+    found = []
+    for entry in kit.layout_ff:
+        try:
+            net, other, value = entry
+        except (TypeError, ValueError):
+            raise KitError(f"{kit.name}: layout capacitance {entry!r} is not (net, other net, fF)") from None
+        if not (isinstance(value, (int, float)) and value > 0):
+            raise KitError(f"{kit.name}: layout capacitance {net}-{other} must be a positive number of fF, "
+                           f"not {value!r}")
+        if net == other:
+            raise KitError(f"{kit.name}: layout capacitance {net}-{other} joins a net to itself")
+        unknown = sorted({net, other} - set(BUFFER_NETS) - set(OTA_NETS) - {"0"})
+        if unknown:
+            raise KitError(f"{kit.name}: layout capacitance {net}-{other} names no inner net of the VDBA "
+                           f"({', '.join(unknown)})")
+        if {net, other} <= set(nets) | {"0"}:
+            found.append((net, other, float(value)))
+    return found
+
+
 def subcircuit(kit, design):
     """The buffer of the block with the well of its w-side device on a pin of its own, x."""
     lines = [".subckt buffer vdd bp ibias z w x"]
@@ -86,6 +112,8 @@ def subcircuit(kit, design):
         lines.append(f"x{device.name} {' '.join(terminals)} {model} "
                      f"{kit.instance_parameters(device.width_um, device.length_um)}")
     lines.append(f"cmiller b1 w {design.miller_pf:g}p")
+    for index, (net, other, value) in enumerate(layout_capacitances(kit)):
+        lines.append(f"clayout{index} {net} {other} {value:g}f")
     lines.append(".ends buffer")
 
     # the OTA's two outputs on z with their gates held, for z's own admittance

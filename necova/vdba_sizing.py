@@ -26,6 +26,8 @@ OFFSET_AIM_V = 0.020
 SIGMAS = 3
 SLOPE_FACTOR_FLOOR = 1.0
 DIODE_HEADROOM_UT = 3      # V_DS left to the device that feeds a diode at the cold slow corner
+BUFFER_PEAK_DB = 1.0       # the buffer's own closed-loop peak, z driven from a source
+BAND_PEAK_MARGIN = 1.03    # the current into 1 pF must peak this far above 3 dB below gm, off the cliff
 
 
 @dataclass(frozen=True)
@@ -152,18 +154,25 @@ def window(block, start):
     return centre, (block.vdd - load_v) / 2 - 3 * thermal
 
 
-def poles(block, vin, vz):
+def poles(kit, block, vin, vz):
+    """The two nfet load poles and the pfet mirror pole in Hz, each node with its devices' C_gg and the kit's
+    layout capacitance on it (every capacitance that the layout gives the node counted to ground)."""
     d, devices = block.design, block.devices
+    drawn = {net: 0.0 for net in buffers.OTA_NETS}
+    for net, other, value in buffers.layout_capacitances(kit, buffers.OTA_NETS):
+        for end in (net, other):
+            if end in drawn:
+                drawn[end] += value * 1e-15
     _, _, side_a, side_b = block.front(vin, vin)
     ota = block.ota(vin, vin, vz)
     found = []
-    for load_v in (side_a[2], side_b[2]):
+    for load_v, net in ((side_a[2], "da"), (side_b[2], "db")):
         load = devices.point("nfet", "source", d.load, load_v, load_v)
         output = devices.point("nfet", "source", d.load_output, load_v, vz)
-        found.append((load.gm + load.gds) / (2 * math.pi * (load.cgg + output.cgg)))
+        found.append((load.gm + load.gds) / (2 * math.pi * (load.cgg + output.cgg + drawn[net])))
     mirror = devices.point("pfet", "gate", d.mirror, ota.mirror_vsg, ota.mirror_vsg)
     output = devices.point("pfet", "gate", d.mirror_output, ota.mirror_vsg, block.vdd - vz)
-    found.append((mirror.gm_gate_tied + mirror.gds) / (2 * math.pi * (mirror.cgg + output.cgg)))
+    found.append((mirror.gm_gate_tied + mirror.gds) / (2 * math.pi * (mirror.cgg + output.cgg + drawn["pm"])))
     return found
 
 
@@ -210,9 +219,27 @@ def pass_band_edge(frequency, level, line=1 / math.sqrt(2)):
     return float(frequency[index] * math.exp(fraction * math.log(frequency[index + 1] / frequency[index])))
 
 
-def bandwidth(kit, gm, pole_list, response):
+def band_level(kit, gm, pole_list, response):
+    """The bench's frequencies and |current into 1 pF| over gm at each."""
     frequency = bench_frequencies()
-    return pass_band_edge(frequency, load_current(gm, pole_list, z_admittance(kit, response, frequency), frequency))
+    return frequency, load_current(gm, pole_list, z_admittance(kit, response, frequency), frequency)
+
+
+def buffer_peaking(response):
+    """The buffer's own closed-loop peak over its lowest-frequency gain, in dB."""
+    magnitude = np.abs(np.asarray(response.transfer, dtype=complex))
+    if magnitude.size < 2 or not np.all(np.isfinite(magnitude)) or not magnitude[0] > 0:
+        raise buffers.BufferError("the buffer's closed-loop response is empty, garbled or zero at its lowest "
+                                  "frequency")
+    return 20 * math.log10(float(np.max(magnitude)) / float(magnitude[0]))
+
+
+def band_peak(level):
+    """Peak of the current into 1 pF over gm, against the bench's line 3 dB below gm."""
+    level = np.asarray(level, dtype=float)
+    if level.size == 0 or not np.all(np.isfinite(level)):
+        raise PredictionError("the current into 1 pF is empty or garbled")
+    return float(np.max(level)) * math.sqrt(2)
 
 
 def peaking(kit, gm, conductance, pole_list, response):
@@ -326,7 +353,12 @@ def evaluate(kit, design, corner, block, response, ledger, offset_corner, rows):
 
     # bandwidth with 1 pF on z, z's own admittance sharing the OTA's current
     figures["z_capacitance_pf"] = z_capacitance(kit, response) * 1e12
-    figures["gm_bw_hz"] = bandwidth(kit, block.transconductance(vcm, vdd / 2), poles(block, vcm, vdd / 2), response)
+    frequency, level = band_level(kit, block.transconductance(vcm, vdd / 2), poles(kit, block, vcm, vdd / 2),
+                                  response)
+    figures["gm_bw_hz"] = pass_band_edge(frequency, level)
+    figures["band_peak"] = band_peak(level)
+    ledger.add("band_peak", name, figures["band_peak"], minimum=BAND_PEAK_MARGIN,
+               note="peak of the current into 1 pF over 3 dB below gm, off the edge where a few fF lose the band")
     ledger.add("gm_bandwidth", name, figures["gm_bw_hz"], minimum=rows["gm_bandwidth"].minimum,
                note=f"z's own capacitance {figures['z_capacitance_pf']:.3f} pF at 10 kHz"
                + ("" if figures["gm_bw_hz"] else "; the current into 1 pF never comes within 3 dB of gm"))
@@ -377,9 +409,12 @@ def evaluate(kit, design, corner, block, response, ledger, offset_corner, rows):
     figures["buffer_bw_hz"] = float(response.frequency[below[0]]) if len(below) else float(response.frequency[-1])
     ledger.add("buffer_bandwidth", name, figures["buffer_bw_hz"] / figures["crossover_hz"], minimum=3.0,
                note="buffer closed-loop bandwidth over the loop's crossover with 10 pF on z")
+    figures["buffer_peaking_db"] = buffer_peaking(response)
+    ledger.add("buffer_peaking", name, figures["buffer_peaking_db"], maximum=BUFFER_PEAK_DB,
+               note="the buffer's own closed-loop peak, z driven from a source")
     figures["follower_peaking_db"] = peaking(
         kit, gm_rest, block.output_conductance_at(at_rest.vp, at_rest.w, at_rest.vz),
-        poles(block, vcm, at_rest.vz), response)
+        poles(kit, block, vcm, at_rest.vz), response)
     ledger.add("follower_peaking", name, figures["follower_peaking_db"], maximum=1.0, note="10 pF on z")
 
     # offset of the transconductor, z held at mid-rail
@@ -902,6 +937,7 @@ REPORT_COLUMNS = [
     ("buf_mv", "buffer_worst_mv", "{:.1f}"), ("z_pf", "z_capacitance_pf", "{:.3f}"), ("bw_khz", "gm_bw_hz", "{:.1f}", 1e-3),
     ("buf_gain", "buffer_gain", "{:.3f}"),
     ("buf_gain_vcm", "buffer_gain_vcm", "{:.3f}"), ("buf_bw_khz", "buffer_bw_hz", "{:.1f}", 1e-3),
+    ("buf_pk_db", "buffer_peaking_db", "{:.2f}"), ("band_pk", "band_peak", "{:.3f}"),
     ("cross_khz", "crossover_hz", "{:.2f}", 1e-3), ("apart_mv", "pair_apart_mv", "{:.1f}"),
     ("gm_gz", "gm_over_gz", "{:.1f}"), ("slope", "follower_nominal", "{:.3f}"),
     ("follow", "follower_gain", "{:.3f}"),

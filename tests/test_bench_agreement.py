@@ -2,11 +2,14 @@
 record's netlist, at the corners where the signoff run of the schematic found them apart."""
 import csv
 import os
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from necova import vdba_sizing as sizing
+from necova.gmid import Table
 from necova.kits import load
 from necova.spice import run_ngspice
 from necova.vdba import read_record
@@ -68,10 +71,9 @@ def test_follower_prediction_against_ngspice(tmp_path):
     assert figure <= simulated + 0.01
 
 
-@pytest.mark.xfail(strict=True, reason="the current into 1 pF peaks at 0.735 of gm, so the predicted edge moves "
-                                      "steeply with the wiring allowance and the mirror poles (tests/misses)")
-def test_gm_bandwidth_prediction_against_ngspice(tmp_path):
-    """sf, -40 C, 0.5 V on SKY130: the current into 1 pF on z against gm_nav, as the gm bench reads it."""
+def test_gm_bandwidth_prediction_against_ngspice(tmp_path, tables_folder):
+    """sf, -40 C, 0.5 V on SKY130: the current into 1 pF on z against gm_nav, as the gm bench reads it. The
+    schematic holds no layout capacitance, so the tool predicts it here without the kit's layout allowance."""
     kit = load("sky130")
     lines = ["vdba gm with 1 pF on z", *header(kit, "sf", -40, 0.5, tmp_path),
              "xdut vdd 0 ibias p n z w vcm vdba", "lz z zm 1e12", "vz zm 0 0.25", "cz z zc 1p", "vcz zc 0 0",
@@ -85,7 +87,12 @@ def test_gm_bandwidth_prediction_against_ngspice(tmp_path):
     peak = int(np.argmax(level))
     below = np.nonzero(level[peak:] < 1 / np.sqrt(2))[0]
     simulated = float(frequency[peak + below[0]]) if level[peak] >= 1 / np.sqrt(2) and len(below) else 0.0
-    figure = float(predicted("sky130", "sf_m40c_0v50")["gm_bw_hz"])
+    schematic = replace(kit, z_wiring_ff=0.0, layout_ff=())
+    table = Table(schematic, tables_folder)
+    _, _, results = sizing.predict(schematic, read_record(ROOT / "designs" / "vdba_sky130.toml"), table,
+                                   ROOT / "signoff" / "vdba_sky130.limits.toml", tmp_path / "predict",
+                                   only={"sf_m40c_0v50"})
+    figure = results["sf_m40c_0v50"]["gm_bw_hz"]
     print(f"gm bandwidth at sf_m40c_0v50: predicted {figure:.0f} Hz, simulated {simulated:.0f} Hz (peak of the "
           f"current into 1 pF {level[peak]:.3f} of gm)")
     if simulated == 0:

@@ -93,7 +93,7 @@ def test_first_record_conductance_on_z(kit, first, tmp_path):
 # the gm bandwidth of the committed record, the model without the wiring allowance against the schematic
 
 def test_gm_bandwidth_against_the_bench(kit, table, gm_bench, tmp_path):
-    schematic = replace(kit, z_wiring_ff=0.0)
+    schematic = replace(kit, z_wiring_ff=0.0, layout_ff=())
     _, _, results = sizing.predict(schematic, read_record(RECORD), table, LIMITS, tmp_path / "predict",
                                    only={"typ_27c_0v50"})
     text = gm_bench()

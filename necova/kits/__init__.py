@@ -70,6 +70,9 @@ class Kit:
     mim_model: str = ""        # plates in the order top, bottom
     mim_min_side_um: float = 2.0
     z_wiring_ff: float = 0.0   # allowance for the wiring on the VDBA's z net
+    # the drawn layout's capacitance on the VDBA's inner nets as (net, other net, fF), "0" standing for the
+    # substrate and the quiet nets; the sizing tool adds it to the buffer it simulates and to the OTA's poles
+    layout_ff: tuple = ()
     well_spacing_um: float = 0.0    # between n-wells of different nets
     well_enclosure_um: float = 0.0  # n-well past p+ diffusion
     instance_words: str = ""   # written after W and L on every transistor instance

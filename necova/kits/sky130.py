@@ -129,17 +129,31 @@ SIMULATION = Simulation(
 
 # where the sizing tool starts its search, in unit counts and (W, L, units) in um; the values came from
 # signoff's benches on the schematic at every corner and the tool's predictions of each trial, recorded in
-# doc/design_review.rst
+# doc/design_review.rst and the README
 VDBA_START = {
     "bias_nfet": (2, 16, 1), "bias_diode_units": 10, "bias_output_units": 4,
     "bias_pfet": (2, 8, 1), "pfet_diode_units": 4,
     "tail_units": 10, "pair": (5, 2, 4), "load": (10, 4, 3), "load_output": (10, 4, 3),
     "mirror": (7, 8, 1), "mirror_output": (7, 8, 1),
     "reference_copy_units": 2, "replica": (10, 8, 4), "reference_sink_units": 1, "clamp": (0.42, 8, 1),
-    "buffer_tail_units": 6, "buffer_pair": (2, 16, 3), "buffer_replica": (2, 16, 2), "buffer_mirror": (10, 8, 2),
-    "buffer_output": (10, 4, 4), "buffer_load_units": 8, "replica_copy_units": 2, "replica_sink_units": 1,
+    "buffer_tail_units": 6, "buffer_pair": (2, 8, 3), "buffer_replica": (2, 8, 1), "buffer_mirror": (10, 8, 2),
+    "buffer_output": (10, 4, 2), "buffer_load_units": 8, "replica_copy_units": 2, "replica_sink_units": 1,
     "miller_pf": 0.32,
 }
+
+# the capacitance of the drawn VDBA on its inner nets in fF, from signoff's extraction ("c") of the layout of
+# commit 97f5400: to the substrate and to the nets that the buffer and the OTA hold still (supply, bias,
+# vcm, tail), which count as ground, and between two inner nets. It holds the n-wells of the bulk-driven
+# devices on z and w and of the DTMOS mirror on pm, and the gates' poly over them
+LAYOUT_FF = (
+    ("z", "0", 38), ("z", "vg", 8), ("z", "bt", 1),
+    ("w", "0", 50), ("w", "b1", 20), ("w", "vg", 8),
+    ("b1", "0", 26), ("b1", "bt", 7), ("b1", "bm", 3),
+    ("bm", "0", 23), ("bm", "bt", 2),
+    ("vg", "0", 49), ("vg", "bt", 1), ("vg", "rs", 1),
+    ("bt", "0", 21), ("rs", "0", 13),
+    ("da", "0", 36), ("db", "0", 31), ("da", "db", 10), ("pm", "0", 41),
+)
 
 KIT = Kit(
     name="sky130",
@@ -155,7 +169,9 @@ KIT = Kit(
     mim_perimeter_ff_um=0.15,
     mim_model="sky130_fd_pr__cap_mim_m3_1",
     instance_words="nf=1",
-    z_wiring_ff=40.0,
+    # z's wiring and wells are in layout_ff, so no separate allowance
+    z_wiring_ff=0.0,
+    layout_ff=LAYOUT_FF,
     well_spacing_um=RULES["nwell.2a"].value_um,
     well_enclosure_um=RULES["difftap.8"].value_um,
     # the models are binned in W and L, so between the table sizes I_D is far from the blend of its

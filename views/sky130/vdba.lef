@@ -5,13 +5,13 @@ MACRO vdba
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN vdba 0 0 ;
-  SIZE 112.720 BY 70.385 ;
+  SIZE 105.650 BY 70.385 ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met3 ;
-        RECT 68.445 16.065 68.775 67.980 ;
+        RECT 61.245 16.065 61.575 67.980 ;
     END
   END vdd
   PIN vss
@@ -47,14 +47,14 @@ MACRO vdba
     DIRECTION INOUT ;
     PORT
       LAYER met3 ;
-        RECT 4.445 34.395 4.775 55.705 ;
+        RECT 4.445 33.855 4.775 55.705 ;
     END
   END z
   PIN w
     DIRECTION INOUT ;
     PORT
       LAYER met3 ;
-        RECT 98.430 12.815 98.760 41.235 ;
+        RECT 91.770 12.815 92.100 41.775 ;
     END
   END w
   PIN vcm
@@ -132,16 +132,16 @@ MACRO vdba
       RECT 57.845 68.555 105.065 68.965 ;
       RECT 57.845 56.945 58.255 68.555 ;
       RECT 104.655 56.945 105.065 68.555 ;
-      RECT 1.125 43.320 1.455 53.170 ;
-      RECT 9.575 43.320 9.905 53.170 ;
+      RECT 1.125 43.350 1.455 50.140 ;
+      RECT 9.575 43.350 9.905 50.140 ;
       RECT 0.625 42.605 9.965 42.935 ;
-      RECT 0.785 42.605 0.955 53.795 ;
-      RECT 0.785 53.465 9.515 53.795 ;
-      RECT 12.095 43.320 12.425 53.170 ;
-      RECT 20.545 43.320 20.875 53.170 ;
+      RECT 0.785 42.605 0.955 50.795 ;
+      RECT 0.785 50.465 9.515 50.795 ;
+      RECT 12.095 43.350 12.425 50.140 ;
+      RECT 20.545 43.350 20.875 50.140 ;
       RECT 11.595 42.605 20.935 42.935 ;
-      RECT 11.755 42.605 11.925 53.795 ;
-      RECT 11.755 53.465 20.485 53.795 ;
+      RECT 11.755 42.605 11.925 50.795 ;
+      RECT 11.755 50.465 20.485 50.795 ;
       RECT 23.065 43.320 23.395 53.170 ;
       RECT 31.515 43.320 31.845 53.170 ;
       RECT 39.965 43.320 40.295 53.170 ;
@@ -167,46 +167,42 @@ MACRO vdba
       RECT 94.405 42.630 94.735 52.480 ;
       RECT 98.855 42.630 99.185 52.480 ;
       RECT 103.305 42.630 103.635 52.480 ;
-      RECT 107.755 42.630 108.085 52.480 ;
-      RECT 112.205 42.630 112.535 52.480 ;
-      RECT 94.795 52.775 112.145 53.105 ;
-      RECT 94.465 41.915 112.475 42.245 ;
+      RECT 94.795 52.775 103.245 53.105 ;
+      RECT 94.435 41.915 103.605 42.245 ;
       RECT 94.405 42.165 94.735 42.805 ;
       RECT 103.305 42.165 103.635 42.805 ;
-      RECT 112.205 42.165 112.535 42.805 ;
-      RECT 1.125 35.710 1.455 37.400 ;
-      RECT 17.575 35.710 17.905 37.400 ;
-      RECT 34.025 35.710 34.355 37.400 ;
-      RECT 50.475 35.710 50.805 37.400 ;
-      RECT 0.625 37.865 50.865 38.195 ;
-      RECT 1.515 35.005 50.415 35.335 ;
-      RECT 52.995 35.710 53.325 37.400 ;
-      RECT 69.445 35.710 69.775 37.400 ;
-      RECT 85.895 35.710 86.225 37.400 ;
-      RECT 102.345 35.710 102.675 37.400 ;
-      RECT 52.495 37.865 102.735 38.195 ;
-      RECT 53.385 35.005 102.285 35.335 ;
-      RECT 1.125 30.460 1.455 32.150 ;
-      RECT 17.575 30.460 17.905 32.150 ;
-      RECT 34.025 30.460 34.355 32.150 ;
-      RECT 0.625 29.665 34.415 29.995 ;
-      RECT 1.515 32.525 33.965 32.855 ;
-      RECT 36.545 30.460 36.875 32.150 ;
-      RECT 44.995 30.460 45.325 32.150 ;
-      RECT 53.445 30.460 53.775 32.150 ;
-      RECT 61.895 30.460 62.225 32.150 ;
-      RECT 70.345 30.460 70.675 32.150 ;
-      RECT 78.795 30.460 79.125 32.150 ;
-      RECT 87.245 30.460 87.575 32.150 ;
-      RECT 36.045 29.665 87.635 29.995 ;
-      RECT 36.205 29.665 36.375 32.855 ;
-      RECT 36.205 32.525 87.185 32.855 ;
-      RECT 89.765 30.460 90.095 32.150 ;
-      RECT 98.215 30.460 98.545 32.150 ;
-      RECT 106.665 30.460 106.995 32.150 ;
-      RECT 89.265 29.665 107.055 29.995 ;
-      RECT 89.425 29.665 89.595 32.855 ;
-      RECT 89.425 32.525 106.605 32.855 ;
+      RECT 1.125 35.170 1.455 36.860 ;
+      RECT 9.575 35.170 9.905 36.860 ;
+      RECT 18.025 35.170 18.355 36.860 ;
+      RECT 26.475 35.170 26.805 36.860 ;
+      RECT 0.625 37.325 26.865 37.655 ;
+      RECT 1.515 34.465 26.415 34.795 ;
+      RECT 28.995 35.170 29.325 36.860 ;
+      RECT 37.445 35.170 37.775 36.860 ;
+      RECT 45.895 35.170 46.225 36.860 ;
+      RECT 54.345 35.170 54.675 36.860 ;
+      RECT 28.495 37.325 54.735 37.655 ;
+      RECT 29.385 34.465 54.285 34.795 ;
+      RECT 1.125 29.920 1.455 31.610 ;
+      RECT 9.575 29.920 9.905 31.610 ;
+      RECT 0.625 29.125 9.965 29.455 ;
+      RECT 1.515 31.985 9.515 32.315 ;
+      RECT 12.095 29.920 12.425 31.610 ;
+      RECT 20.545 29.920 20.875 31.610 ;
+      RECT 28.995 29.920 29.325 31.610 ;
+      RECT 37.445 29.920 37.775 31.610 ;
+      RECT 45.895 29.920 46.225 31.610 ;
+      RECT 54.345 29.920 54.675 31.610 ;
+      RECT 62.795 29.920 63.125 31.610 ;
+      RECT 11.595 29.125 63.185 29.455 ;
+      RECT 11.755 29.125 11.925 32.315 ;
+      RECT 11.755 31.985 62.735 32.315 ;
+      RECT 65.315 29.920 65.645 31.610 ;
+      RECT 73.765 29.920 74.095 31.610 ;
+      RECT 82.215 29.920 82.545 31.610 ;
+      RECT 64.815 29.125 82.605 29.455 ;
+      RECT 64.975 29.125 65.145 32.315 ;
+      RECT 64.975 31.985 82.155 32.315 ;
       RECT 1.125 22.770 1.455 24.460 ;
       RECT 9.575 22.770 9.905 24.460 ;
       RECT 18.025 22.770 18.355 24.460 ;
@@ -363,105 +359,102 @@ MACRO vdba
       RECT 57.845 68.555 105.065 68.965 ;
       RECT 57.845 56.945 58.255 68.555 ;
       RECT 104.655 56.945 105.065 68.555 ;
-      RECT 1.515 53.485 9.515 53.775 ;
-      RECT 5.355 53.485 5.675 53.775 ;
-      RECT 5.355 53.485 5.675 55.140 ;
-      RECT 1.130 41.430 1.450 53.070 ;
-      RECT 9.580 40.350 9.900 53.070 ;
-      RECT 12.485 53.485 20.485 53.775 ;
-      RECT 16.325 53.485 16.645 53.775 ;
-      RECT 16.325 53.485 16.645 55.140 ;
-      RECT 12.100 41.430 12.420 53.070 ;
-      RECT 20.550 39.810 20.870 53.070 ;
+      RECT 1.515 50.485 9.515 50.775 ;
+      RECT 5.355 50.485 5.675 50.775 ;
+      RECT 5.355 50.485 5.675 55.140 ;
+      RECT 1.130 41.430 1.450 50.130 ;
+      RECT 9.580 40.350 9.900 50.130 ;
+      RECT 12.485 50.485 20.485 50.775 ;
+      RECT 16.325 50.485 16.645 50.775 ;
+      RECT 16.325 50.485 16.645 55.140 ;
+      RECT 12.100 41.430 12.420 50.130 ;
+      RECT 20.550 40.350 20.870 50.130 ;
       RECT 23.455 53.485 56.805 53.775 ;
       RECT 44.195 53.485 44.515 53.775 ;
       RECT 44.195 53.485 44.515 55.140 ;
-      RECT 23.070 39.810 23.390 53.070 ;
+      RECT 23.070 40.350 23.390 53.070 ;
       RECT 31.520 39.270 31.840 53.070 ;
-      RECT 39.970 39.810 40.290 53.070 ;
+      RECT 39.970 40.350 40.290 53.070 ;
       RECT 48.420 39.270 48.740 53.070 ;
-      RECT 56.870 39.810 57.190 53.070 ;
+      RECT 56.870 40.350 57.190 53.070 ;
       RECT 58.835 52.795 75.285 53.085 ;
       RECT 71.125 52.795 71.445 53.085 ;
       RECT 71.125 52.795 71.445 56.220 ;
-      RECT 58.450 39.810 58.770 52.380 ;
-      RECT 66.900 40.350 67.220 52.380 ;
-      RECT 75.350 39.810 75.670 52.380 ;
+      RECT 58.450 40.890 58.770 52.380 ;
+      RECT 66.900 39.810 67.220 52.380 ;
+      RECT 75.350 40.890 75.670 52.380 ;
       RECT 76.815 52.795 93.265 53.085 ;
       RECT 89.105 52.795 89.425 53.085 ;
       RECT 89.105 52.795 89.425 56.220 ;
-      RECT 76.430 39.810 76.750 52.380 ;
-      RECT 84.880 41.430 85.200 52.380 ;
-      RECT 93.330 39.810 93.650 52.380 ;
-      RECT 94.795 52.795 112.145 53.085 ;
-      RECT 105.535 52.795 105.855 53.085 ;
-      RECT 105.535 52.795 105.855 56.220 ;
-      RECT 94.410 39.810 94.730 52.380 ;
-      RECT 98.860 40.890 99.180 52.380 ;
-      RECT 103.310 39.810 103.630 52.380 ;
-      RECT 107.760 40.890 108.080 52.380 ;
-      RECT 112.210 39.810 112.530 52.380 ;
-      RECT 1.515 35.025 50.415 35.315 ;
-      RECT 25.805 35.025 26.125 35.315 ;
-      RECT 0.670 37.885 0.990 38.175 ;
-      RECT 1.130 35.690 1.450 41.210 ;
-      RECT 17.580 35.690 17.900 40.670 ;
-      RECT 34.030 35.690 34.350 41.210 ;
-      RECT 50.480 35.690 50.800 40.670 ;
-      RECT 0.670 34.420 0.990 38.175 ;
-      RECT 25.805 34.420 26.125 35.315 ;
-      RECT 53.385 35.025 102.285 35.315 ;
-      RECT 77.675 35.025 77.995 35.315 ;
-      RECT 52.540 37.885 52.860 38.175 ;
-      RECT 53.000 35.690 53.320 41.210 ;
-      RECT 69.450 35.690 69.770 41.750 ;
-      RECT 85.900 35.690 86.220 41.210 ;
-      RECT 102.350 35.690 102.670 41.750 ;
-      RECT 52.540 33.880 52.860 38.175 ;
-      RECT 77.675 34.420 77.995 35.315 ;
-      RECT 1.515 32.545 33.965 32.835 ;
-      RECT 25.805 32.545 26.125 32.835 ;
-      RECT 0.670 29.685 0.990 29.975 ;
-      RECT 0.670 29.685 0.990 34.740 ;
-      RECT 25.805 32.545 26.125 34.740 ;
-      RECT 1.130 28.490 1.450 32.170 ;
-      RECT 17.580 27.410 17.900 32.170 ;
-      RECT 34.030 28.490 34.350 32.170 ;
-      RECT 36.935 32.545 87.185 32.835 ;
-      RECT 66.125 32.545 66.445 32.835 ;
-      RECT 66.125 32.545 66.445 33.660 ;
-      RECT 36.550 26.870 36.870 32.170 ;
-      RECT 45.000 27.410 45.320 32.170 ;
-      RECT 53.450 26.870 53.770 32.170 ;
-      RECT 61.900 27.410 62.220 32.170 ;
-      RECT 70.350 26.870 70.670 32.170 ;
-      RECT 78.800 27.410 79.120 32.170 ;
-      RECT 87.250 26.870 87.570 32.170 ;
-      RECT 90.155 32.545 106.605 32.835 ;
-      RECT 102.445 32.545 102.765 32.835 ;
-      RECT 102.445 32.545 102.765 33.660 ;
-      RECT 89.770 26.870 90.090 32.170 ;
-      RECT 98.220 28.490 98.540 32.170 ;
-      RECT 106.670 26.870 106.990 32.170 ;
+      RECT 76.430 40.890 76.750 52.380 ;
+      RECT 84.880 38.730 85.200 52.380 ;
+      RECT 93.330 40.890 93.650 52.380 ;
+      RECT 94.795 52.795 103.245 53.085 ;
+      RECT 101.085 52.795 101.405 53.085 ;
+      RECT 101.085 52.795 101.405 56.220 ;
+      RECT 94.410 40.890 94.730 52.380 ;
+      RECT 98.860 41.430 99.180 52.380 ;
+      RECT 103.310 40.890 103.630 52.380 ;
+      RECT 1.515 34.485 26.415 34.775 ;
+      RECT 13.805 34.485 14.125 34.775 ;
+      RECT 0.670 37.345 0.990 37.635 ;
+      RECT 1.130 35.150 1.450 41.210 ;
+      RECT 9.580 35.150 9.900 40.130 ;
+      RECT 18.030 35.150 18.350 41.210 ;
+      RECT 26.480 35.150 26.800 40.130 ;
+      RECT 0.670 33.880 0.990 37.635 ;
+      RECT 13.805 33.880 14.125 34.775 ;
+      RECT 29.385 34.485 54.285 34.775 ;
+      RECT 41.675 34.485 41.995 34.775 ;
+      RECT 28.540 37.345 28.860 37.635 ;
+      RECT 29.000 35.150 29.320 41.210 ;
+      RECT 37.450 35.150 37.770 39.050 ;
+      RECT 45.900 35.150 46.220 41.210 ;
+      RECT 54.350 35.150 54.670 39.050 ;
+      RECT 28.540 33.340 28.860 37.635 ;
+      RECT 41.675 33.880 41.995 34.775 ;
+      RECT 1.515 32.005 9.515 32.295 ;
+      RECT 5.355 32.005 5.675 32.295 ;
+      RECT 0.670 29.145 0.990 29.435 ;
+      RECT 0.670 29.145 0.990 34.200 ;
+      RECT 5.355 32.005 5.675 34.200 ;
+      RECT 1.130 27.950 1.450 31.630 ;
+      RECT 9.580 26.870 9.900 31.630 ;
+      RECT 12.485 32.005 62.735 32.295 ;
+      RECT 41.675 32.005 41.995 32.295 ;
+      RECT 41.675 32.005 41.995 33.120 ;
+      RECT 12.100 27.410 12.420 31.630 ;
+      RECT 20.550 26.870 20.870 31.630 ;
+      RECT 29.000 27.410 29.320 31.630 ;
+      RECT 37.450 26.870 37.770 31.630 ;
+      RECT 45.900 27.410 46.220 31.630 ;
+      RECT 54.350 26.870 54.670 31.630 ;
+      RECT 62.800 27.410 63.120 31.630 ;
+      RECT 65.705 32.005 82.155 32.295 ;
+      RECT 77.995 32.005 78.315 32.295 ;
+      RECT 77.995 32.005 78.315 33.120 ;
+      RECT 65.320 27.410 65.640 31.630 ;
+      RECT 73.770 27.950 74.090 31.630 ;
+      RECT 82.220 27.410 82.540 31.630 ;
       RECT 1.515 22.085 85.565 22.375 ;
       RECT 47.605 22.085 47.925 22.375 ;
-      RECT 1.130 22.750 1.450 27.190 ;
-      RECT 9.580 22.750 9.900 28.270 ;
-      RECT 18.030 22.750 18.350 27.190 ;
-      RECT 26.480 22.750 26.800 28.270 ;
-      RECT 34.930 22.750 35.250 27.190 ;
-      RECT 43.380 22.750 43.700 28.270 ;
-      RECT 51.830 22.750 52.150 27.190 ;
-      RECT 60.280 22.750 60.600 28.270 ;
-      RECT 68.730 22.750 69.050 27.190 ;
-      RECT 77.180 22.750 77.500 28.270 ;
-      RECT 85.630 22.750 85.950 27.190 ;
+      RECT 1.130 22.750 1.450 27.730 ;
+      RECT 9.580 22.750 9.900 26.650 ;
+      RECT 18.030 22.750 18.350 27.730 ;
+      RECT 26.480 22.750 26.800 26.650 ;
+      RECT 34.930 22.750 35.250 27.730 ;
+      RECT 43.380 22.750 43.700 26.650 ;
+      RECT 51.830 22.750 52.150 27.730 ;
+      RECT 60.280 22.750 60.600 26.650 ;
+      RECT 68.730 22.750 69.050 27.730 ;
+      RECT 77.180 22.750 77.500 26.650 ;
+      RECT 85.630 22.750 85.950 27.730 ;
       RECT 47.605 21.480 47.925 22.375 ;
       RECT 88.535 22.085 104.985 22.375 ;
       RECT 100.825 22.085 101.145 22.375 ;
-      RECT 88.150 22.750 88.470 27.190 ;
-      RECT 96.600 22.750 96.920 26.650 ;
-      RECT 105.050 22.750 105.370 27.190 ;
+      RECT 88.150 22.750 88.470 27.730 ;
+      RECT 96.600 22.750 96.920 27.190 ;
+      RECT 105.050 22.750 105.370 27.730 ;
       RECT 100.825 21.480 101.145 22.375 ;
       RECT 1.515 20.685 68.665 20.975 ;
       RECT 39.155 20.685 39.475 20.975 ;
@@ -501,22 +494,22 @@ MACRO vdba
       RECT 41.315 9.465 41.635 9.755 ;
       RECT 41.315 9.465 41.635 10.335 ;
       RECT 0.190 6.100 0.510 9.090 ;
-      RECT 16.640 5.560 16.960 9.090 ;
+      RECT 16.640 5.020 16.960 9.090 ;
       RECT 33.090 6.100 33.410 9.090 ;
-      RECT 49.540 5.560 49.860 9.090 ;
+      RECT 49.540 5.020 49.860 9.090 ;
       RECT 65.990 6.100 66.310 9.090 ;
-      RECT 82.440 5.560 82.760 9.090 ;
+      RECT 82.440 5.020 82.760 9.090 ;
       RECT 83.905 9.465 99.905 9.755 ;
       RECT 91.745 9.465 92.065 9.755 ;
       RECT 91.745 9.465 92.065 10.335 ;
       RECT 83.520 6.100 83.840 9.090 ;
-      RECT 99.970 4.480 100.290 9.090 ;
+      RECT 99.970 5.560 100.290 9.090 ;
       RECT 0.575 0.385 65.925 0.675 ;
       RECT 41.315 0.385 41.635 0.675 ;
       RECT 0.190 1.050 0.510 6.420 ;
-      RECT 16.640 1.050 16.960 5.340 ;
+      RECT 16.640 1.050 16.960 4.800 ;
       RECT 33.090 1.050 33.410 6.420 ;
-      RECT 49.540 1.050 49.860 5.340 ;
+      RECT 49.540 1.050 49.860 4.800 ;
       RECT 65.990 1.050 66.310 6.420 ;
       RECT 41.315 0.025 41.635 0.675 ;
       RECT 67.455 0.385 75.455 0.675 ;
@@ -532,67 +525,67 @@ MACRO vdba
       RECT 6.865 70.040 59.995 70.360 ;
       RECT 21.295 69.500 60.795 69.820 ;
       RECT 0.190 55.900 58.395 56.220 ;
-      RECT 71.125 55.900 89.425 56.220 ;
-      RECT 97.580 55.900 105.855 56.220 ;
+      RECT 70.825 55.900 89.425 56.220 ;
+      RECT 90.920 55.900 101.405 56.220 ;
       RECT 4.425 55.360 13.860 55.680 ;
       RECT 33.500 55.360 59.995 55.680 ;
       RECT 5.355 54.820 28.290 55.140 ;
       RECT 44.195 54.820 71.995 55.140 ;
       RECT 47.930 54.280 60.795 54.600 ;
-      RECT 1.130 41.430 68.795 41.750 ;
-      RECT 69.450 41.430 102.670 41.750 ;
-      RECT 1.130 40.890 86.220 41.210 ;
-      RECT 98.410 40.890 108.080 41.210 ;
+      RECT 1.130 41.430 61.595 41.750 ;
+      RECT 91.750 41.430 99.180 41.750 ;
+      RECT 1.130 40.890 46.220 41.210 ;
+      RECT 58.025 40.890 103.630 41.210 ;
       RECT 4.425 40.350 9.900 40.670 ;
-      RECT 17.580 40.350 97.950 40.670 ;
-      RECT 18.825 39.810 20.870 40.130 ;
-      RECT 23.070 39.810 57.595 40.130 ;
-      RECT 58.025 39.810 112.530 40.130 ;
+      RECT 18.825 40.350 20.870 40.670 ;
+      RECT 23.070 40.350 57.595 40.670 ;
+      RECT 9.580 39.810 91.290 40.130 ;
       RECT 31.520 39.270 71.995 39.590 ;
-      RECT 0.670 34.420 4.795 34.740 ;
-      RECT 25.805 34.420 77.995 34.740 ;
-      RECT 52.540 33.880 98.780 34.200 ;
-      RECT 66.125 33.340 102.765 33.660 ;
-      RECT 1.130 28.490 98.540 28.810 ;
-      RECT 9.580 27.950 77.500 28.270 ;
-      RECT 17.580 27.410 26.395 27.730 ;
-      RECT 45.000 27.410 79.120 27.730 ;
-      RECT 1.130 26.870 106.990 27.190 ;
-      RECT 57.225 26.330 96.920 26.650 ;
+      RECT 37.450 38.730 85.200 39.050 ;
+      RECT 0.670 33.880 4.795 34.200 ;
+      RECT 5.355 33.880 41.995 34.200 ;
+      RECT 28.540 33.340 92.120 33.660 ;
+      RECT 41.675 32.800 78.395 33.120 ;
+      RECT 1.130 27.950 74.090 28.270 ;
+      RECT 1.130 27.410 105.370 27.730 ;
+      RECT 9.580 26.870 14.395 27.190 ;
+      RECT 20.550 26.870 54.670 27.190 ;
+      RECT 57.225 26.870 96.920 27.190 ;
+      RECT 9.580 26.330 77.500 26.650 ;
       RECT 39.155 21.480 101.145 21.800 ;
       RECT 0.190 16.630 83.840 16.950 ;
       RECT 1.130 16.090 105.370 16.410 ;
-      RECT 9.580 15.550 98.780 15.870 ;
+      RECT 9.580 15.550 92.120 15.870 ;
       RECT 16.640 15.010 82.760 15.330 ;
       RECT 71.625 14.470 100.290 14.790 ;
-      RECT 79.625 13.930 96.920 14.250 ;
+      RECT 78.025 13.930 96.920 14.250 ;
       RECT 41.315 10.015 92.065 10.335 ;
       RECT 0.190 6.100 83.840 6.420 ;
-      RECT 16.640 5.560 82.760 5.880 ;
-      RECT 16.640 5.020 79.995 5.340 ;
-      RECT 26.025 4.480 100.290 4.800 ;
+      RECT 14.025 5.560 100.290 5.880 ;
+      RECT 16.640 5.020 82.760 5.340 ;
+      RECT 16.640 4.480 78.395 4.800 ;
       RECT 71.625 3.940 75.840 4.260 ;
       RECT 41.315 0.025 49.595 0.345 ;
       RECT 71.295 0.025 71.995 0.345 ;
       RECT 58.025 56.555 58.395 56.925 ;
     LAYER met3 ;
-      RECT 99.530 0.405 112.310 13.185 ;
-      RECT 99.160 12.815 99.530 13.185 ;
-      RECT 97.580 0.605 98.330 0.985 ;
-      RECT 98.430 12.815 99.530 13.185 ;
-      RECT 97.600 0.610 97.930 56.245 ;
-      RECT 18.845 39.785 19.175 55.165 ;
-      RECT 26.045 4.455 26.375 34.765 ;
+      RECT 92.870 0.405 105.650 13.185 ;
+      RECT 92.500 12.815 92.870 13.185 ;
+      RECT 90.920 0.605 91.670 0.985 ;
+      RECT 91.770 12.815 92.870 13.185 ;
+      RECT 90.940 0.610 91.270 56.245 ;
+      RECT 14.045 5.535 14.375 34.225 ;
+      RECT 18.845 40.325 19.175 55.165 ;
+      RECT 29.245 26.845 29.575 41.235 ;
       RECT 59.645 55.335 59.975 70.385 ;
       RECT 60.445 54.255 60.775 69.845 ;
-      RECT 53.245 27.385 53.575 41.235 ;
-      RECT 57.245 26.305 57.575 40.155 ;
-      RECT 61.245 27.925 61.575 59.090 ;
-      RECT 79.645 4.995 79.975 33.685 ;
-      RECT 85.245 41.405 85.575 56.245 ;
+      RECT 57.245 26.845 57.575 40.695 ;
+      RECT 62.045 26.305 62.375 59.090 ;
+      RECT 70.845 38.705 71.175 56.245 ;
+      RECT 78.045 4.455 78.375 33.145 ;
     LAYER met4 ;
-      RECT 99.755 0.630 112.085 12.960 ;
-      RECT 97.975 0.630 100.085 0.960 ;
+      RECT 93.095 0.630 105.425 12.960 ;
+      RECT 91.315 0.630 93.425 0.960 ;
   END
 END vdba
 

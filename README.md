@@ -105,11 +105,13 @@ The operating point of each corner comes from the tables. The bias chain is solv
 Two predictions rest on the block's own connections rather than on balanced inputs:
 
 - Follower slope. With w on n and p at the level, z rests where the OTA's current out of z and the wells' current into it cancel, with every mirror's copy error taken from the tables' V_DS points. The slope is read as the follower bench reads it, the least dVw/dVp over 5 mV windows of p = vcm ± 25 mV, each window solved at rest, with the OTA and buffer offsets added at p and w and vcm moved by its own 3σ. The report also prints how far apart the pair stands at rest and gm over the total DC conductance on z there (the OTA's outputs and every junction on z).
-- gm bandwidth. z's own admittance is the buffer's AC admittance at mid-rail, the OTA's two drains and the kit's wiring allowance (40 fF on both kits). The current into 1 pF is gm times the OTA's mirror response times the share of the load, and the figure is read as the gm bench reads it: the first fall through 3 dB below gm after its peak, or no pass band. z's own capacitance at 10 kHz is printed at every corner.
+- gm bandwidth. z's own admittance is the buffer's AC admittance at mid-rail, the OTA's two drains and the kit's layout capacitance. The current into 1 pF is gm times the OTA's mirror response times the share of the load, and the figure is read as the gm bench reads it: the first fall through 3 dB below gm after its peak, or no pass band. z's own capacitance at 10 kHz is printed at every corner. Where the current into 1 pF peaks near the line 3 dB below gm, a few fF on z take the pass band away, so the peak must stand at least 3% above that line (band_peak).
+
+The layout capacitance is `layout_ff` in the kit file: each inner net's capacitance to the substrate and to the nets that the buffer and the OTA hold still, and between two inner nets, in fF. On SKY130 it was read from signoff's extraction ("c") of the layout of commit 97f5400, and the buffer's deck holds it as capacitors while the OTA's poles add it on da, db and pm. That layout was larger than the present one, whose extraction gives z 27 fF against the 47 fF of the allowance, so the allowance errs high. SG13G2 has no layout yet and keeps a 40 fF wiring allowance on z. The buffer alone, with z driven from a source, may peak by at most 1 dB (buffer_peaking): the buffer of the second record peaked by 3.3 dB at tt, 27 °C, 0.8 V, which the follower inherited after extraction as a 1.22 dB peak.
 
 The search starts from the design in the kit file and takes each choice in turn: the tail units, the nfet loads and the pair (the most corners, then the widest band of input levels at which gm and the follower slope hold with the offsets), the pfet mirror (the least systematic offset that leaves its nfet feed the 3 U_T of the diode rule at every corner), and the reference's copy, replica, clamp and sink (the greatest margin of vcm inside its band less its 3σ). The full prediction then runs at every corner. The estimated drawn area is a hard constraint of at most 8000 um², which leaves the area row of 10000 um² room for the estimate's own error. The estimate sums one well island for each device, whose units share it (the input pair and its dummies keep one each), grows each by the kit's well enclosure and spacing, and multiplies the sum by a packing overhead of 1.6. The Miller capacitor sits above the transistors.
 
-Nothing in the tool is special to one kit. The kit file holds the starting design, the pnp device, the MIM density, the wiring allowance on z and the well rules, and the tables carry every other difference. On SG13G2 the off-current of sg13_lv_nmos matters, because the models give a 5/1 nfet 1.28 nA at V_GS = 0, tt and 27 °C. The tables hold each device's drain current at every V_GS from -0.3 V, so the leakage is part of every predicted current, and the report prints every nfet's off-current at V_GS = 0 over its branch current, each at its own V_DS, at every corner. A failed constraint is reported with the leakiest nfet at its corner. `necova predict KIT RECORD` runs the same prediction on any design record (`--corner NAME` for fewer corners) and writes nothing but its ngspice runs.
+Nothing in the tool is special to one kit. The kit file holds the starting design, the pnp device, the MIM density, the layout capacitance (or a wiring allowance on z) and the well rules, and the tables carry every other difference. On SG13G2 the off-current of sg13_lv_nmos matters, because the models give a 5/1 nfet 1.28 nA at V_GS = 0, tt and 27 °C. The tables hold each device's drain current at every V_GS from -0.3 V, so the leakage is part of every predicted current, and the report prints every nfet's off-current at V_GS = 0 over its branch current, each at its own V_DS, at every corner. A failed constraint is reported with the leakiest nfet at its corner. `necova predict KIT RECORD` runs the same prediction on any design record (`--corner NAME` for fewer corners) and writes nothing but its ngspice runs.
 
 On SKY130 the first record failed two rows on the schematic, and its devices are kept in `tests/cases/vdba_sky130_first.toml`. The second record differs in four places, each found with signoff's benches at every corner and the tool's prediction (the trials are listed in `doc/design_review.rst`):
 
@@ -118,29 +120,44 @@ On SKY130 the first record failed two rows on the schematic, and its devices are
 - The pfet mirror is 10/8 instead of 10/4 and the pair 5/2 instead of 5/1. At fs, 85 °C, 0.8 V the pair now rests 18 mV apart instead of 44 mV.
 - The bias pfet unit is 2/8 instead of 5/16, which brings the area estimate from 12235 um² to 8000 um². A 5/8 unit lifted gm to 273 nA/V at the hot fast corners. The Miller capacitor is 0.32 pF.
 
+The third record (this commit) changes the buffer, because the second one missed two rows after extraction: no pass band at sf, -40 °C, 0.5 V and a 1.22 dB follower peak at tt, 27 °C, 0.8 V. With the layout capacitance in the model, `necova predict` put the second record's buffer peak at 3.29 dB and its band_peak at 1.000 at those corners. The buffer pair is 2/8 instead of 2/16, the replica 2/8 with one unit at the same 1 nA instead of two, and the buffer's nfet output 10/4 with two units instead of four. This halves the bulk-driven gate on z and on w and the output's gate on b1. `necova size` then chose a 7/8 pfet mirror. Predicted with the layout capacitance, z's own capacitance at sf, -40 °C, 0.5 V falls from 0.312 to 0.199 pF, band_peak rises from 1.000 to 1.144, and the buffer's peak at tt, 27 °C, 0.8 V falls from 3.29 dB to 0 dB. The trials, each `necova predict` at four to six corners (tt, 27 °C, 0.8 V; sf, -40 °C, 0.5 V; tt and ss, 85 °C, 0.8 V; fs, 85 °C, 0.8 V and tt, 27 °C, 0.5 V for the last four):
+
+| Trial | Change from the second record | What failed |
+|---|---|---|
+| 1, 2 | buffer output one or two units | buffer peak 3.2 dB, band_peak 1.001 |
+| 3, 4 | buffer mirror 10/4 or one unit of 10/8 | band_peak 0.994 and no pass band at sf, -40 °C, 0.5 V, buffer bandwidth 2.69 times the crossover |
+| 5 | pair and replica 2/8, output two units | follower slope 0.8997 with the 3σ offsets (buffer 3σ 25 mV instead of 20 mV) |
+| 6 | as 5, mirror 10/4 | follower slope 0.897 |
+| 7 | pair 2/8 with four units | buffer peak 1.30 dB |
+| 9 | pair 2/8, replica 2/8 with one unit, output two units | nothing at the six corners, and at all 22 only the vcm band (0.76 mV short at fs, 85 °C, 0.5 V), which `necova size` then met by retuning the reference |
+| 11 | as 5, buffer tail 8 units | buffer peak 2.95 dB, follower slope 0.889 |
+| 12 | as 5, mirror 10/16 | buffer peak 5.33 dB, follower peak 2.26 dB |
+
 On SG13G2 the forward current of the buffer's wells on z set the design. At 0.8 V the replica's source and the buffer tail sit within a U_T or two of vdd while z rests near 0.2 V, so both wells on z are forward-biased by about 0.55 V. With the replica's source copy at twice its sink this current reached 1.8 nA at tt, 27 °C, and its slope against z (11 to 22 nA/V) took the follower slope to 0.86 (ngspice runs of the buffer alone, 10/2 pair with two units). The record feeds the replica from three pfet units against one nfet sink unit (3 nA against 2 nA), which lowers both nodes. The clamp is the weakest nfet of the tables (0.15/80), so that the reference holds vcm inside its band at the hot corners. Its bias pfet unit is 1/10 instead of 1/20, which brings the area estimate from 9546 um² to 7295 um².
 
 The figures below are from `make designs` on this commit. The constraints with the least margin on each kit:
 
 | Constraint | SKY130 | SG13G2 | Limit |
 |---|---|---|---|
-| estimated drawn area | 7999.5 um² | 7295 um² | at most 8000 um² |
-| follower slope with 3σ offsets | 0.905 (tt, 27 °C, 0.8 V) | 0.921 (fs, 85 °C, 0.5 V) | at least 0.9 |
-| gm bandwidth with 1 pF on z | 7.3 kHz (sf, -40 °C, 0.5 V, z 0.303 pF) | 11.9 kHz (ss, 85 °C, 0.5 V, z 0.130 pF) | at least 1 kHz |
-| buffer bandwidth over the loop's crossover | 3.02 (tt, 85 °C, 0.8 V) | 3.13 (ff, -40 °C, 0.5 V) | at least 3 |
-| gm with the bias chain's 3σ, greatest | 225.8 nA/V (fs, 85 °C, 0.8 V) | 244.6 nA/V (ff, -40 °C, 0.8 V) | at most 250 nA/V |
-| supply current with the bias chain's 3σ | 71.4 nA (fs, 85 °C, 0.8 V) | 55.3 nA (ff, 85 °C, 0.8 V) | at most 80 nA |
-| offset, \|mean\| + 3σ | 8.4 mV (tt, 27 °C, 0.8 V) | 5.7 mV (tt, 27 °C, 0.8 V) | at most 30 mV (aim 20 mV) |
-| buffer gain at mid-rail | 0.998 (sf, 85 °C, 0.8 V) | 0.995 (ff, 85 °C, 0.8 V) | at least 0.9 |
-| vcm inside its band, less its 3σ | 4.9 mV (fs, 85 °C, 0.5 V) | 35.3 mV (ff, 85 °C, 0.5 V) | at least 0 |
-| headroom of the diodes | 5.8 mV over 3 U_T (pbd, sf, -40 °C, 0.5 V) | 164 mV over 3 U_T (pmd, ss, 85 °C, 0.5 V) | at least 3 U_T |
+| estimated drawn area | 7242.2 um² | 7295 um² | at most 8000 um² |
+| follower slope with 3σ offsets | 0.905 (ss, 85 °C, 0.8 V) | 0.921 (fs, 85 °C, 0.5 V) | at least 0.9 |
+| gm bandwidth with 1 pF on z | 12.7 kHz (sf, -40 °C, 0.5 V, z 0.199 pF) | 11.9 kHz (ss, 85 °C, 0.5 V, z 0.130 pF) | at least 1 kHz |
+| peak of the current into 1 pF over 3 dB below gm (band_peak) | 1.079 (ss, 85 °C, 0.8 V) | 1.067 (ff, -40 °C, 0.8 V) | at least 1.03 |
+| buffer bandwidth over the loop's crossover | 3.05 (ss, 85 °C, 0.8 V) | 3.13 (ff, -40 °C, 0.5 V) | at least 3 |
+| buffer's own peak | 0.06 dB (sf, -40 °C, 0.8 V) | 0 dB | at most 1 dB |
+| gm with the bias chain's 3σ, greatest | 228.5 nA/V (fs, 85 °C, 0.8 V) | 244.6 nA/V (ff, -40 °C, 0.8 V) | at most 250 nA/V |
+| supply current with the bias chain's 3σ | 70.9 nA (fs, 85 °C, 0.8 V) | 55.3 nA (ff, 85 °C, 0.8 V) | at most 80 nA |
+| offset, \|mean\| + 3σ | 8.5 mV (tt, 27 °C, 0.8 V) | 5.7 mV (tt, 27 °C, 0.8 V) | at most 30 mV (aim 20 mV) |
+| buffer gain at mid-rail | 0.995 (sf, 85 °C, 0.8 V) | 0.995 (ff, 85 °C, 0.8 V) | at least 0.9 |
+| vcm inside its band, less its 3σ | 0.49 mV (fs, 85 °C, 0.5 V) | 35.3 mV (ff, 85 °C, 0.5 V) | at least 0 |
+| headroom of the diodes | 0.46 mV over 3 U_T (pmd, sf, -40 °C, 0.5 V) | 164 mV over 3 U_T (pmd, ss, 85 °C, 0.5 V) | at least 3 U_T |
 | worst nfet off-current over its branch current (printed) | 83.8% (ncl, ss, -40 °C, 0.5 V, where the clamp is nearly idle) | 20.7% (ff, 85 °C, 0.5 V) | none |
 
-Both kits miss the same goals that cost no binding margin: the worst-corner supply current (65.3 nA on SKY130, 52.6 nA on SG13G2, goal 50 nA), gm over the typical supply current (3.7 and 3.9 per V, goal 5) and the area estimate (goal 5000 um²). The width fault of the offset row (one input three times wider, shift n_DT U_T ln 3) is predicted to reach mean + 3σ of 48.1 mV on SKY130 and 39.0 mV on SG13G2, both at tt, 85 °C, 0.5 V, so the catch is predicted by 18.1 and 9.0 mV. signoff measured -31.3 mV on SKY130 after extraction, a catch by only 1.3 mV, so the shift of n_DT U_T ln 3 that the prediction assumes is not reached by the simulated 15 um units of the fault. The cause was not looked into. The bias mirror output at four times its width lifts the supply to 223 nA on SKY130 and 200 nA on SG13G2. Both faults are planted and measured by signoff (see Netlists and benches).
+Both kits miss the same goals that cost no binding margin: the worst-corner supply current (64.8 nA on SKY130, 52.6 nA on SG13G2, goal 50 nA), gm over the typical supply current (3.6 and 3.9 per V, goal 5) and the area estimate (goal 5000 um²). The width fault of the offset row (one input three times wider, shift n_DT U_T ln 3) is predicted to reach mean + 3σ of 48.3 mV on SKY130 and 39.0 mV on SG13G2, both at tt, 85 °C, 0.5 V, so the catch is predicted by 18.3 and 9.0 mV. signoff measured -31.4 mV on SKY130 after extraction, a catch by only 1.4 mV, so the shift of n_DT U_T ln 3 that the prediction assumes is not reached by the simulated 15 um units of the fault. The cause was not looked into. The bias mirror output at four times its width is predicted to lift the supply to 221.5 nA on SKY130 and 199.7 nA on SG13G2, and signoff measured 191.1 nA on SKY130 after extraction (fs, 85 °C, 0.8 V). Both faults are planted and measured by signoff (see Netlists and benches).
 
 ### Predictions against the benches
 
-The tool's prediction (`necova predict sky130 RECORD --corner NAME`) against `signoff sim` of the same netlist on the schematic, without mismatch. The predicted z capacitance and gm bandwidth include the 40 fF wiring allowance, which the schematic lacks. The feasibility point (`tests/cases/vdba_sky130_feasibility.toml`) is the plan's study with its wide devices split into equal units of the same W/L and its fractional replica copy and sink as two and one units. Several of its sizes lie between the SKY130 grid sizes, so it was predicted with `--between-grid-sizes`.
+The tool's prediction (`necova predict sky130 RECORD --corner NAME`) against `signoff sim` of the same netlist on the schematic, without mismatch. The feasibility point and the first two records were predicted with the 40 fF wiring allowance on z, which the schematic lacks, and the third record without the kit's layout capacitance, as its schematic is drawn. The feasibility point (`tests/cases/vdba_sky130_feasibility.toml`) is the plan's study with its wide devices split into equal units of the same W/L and its fractional replica copy and sink as two and one units. Several of its sizes lie between the SKY130 grid sizes, so it was predicted with `--between-grid-sizes`.
 
 | Design | Corner | Follower slope | gm bandwidth | z capacitance | Supply current |
 |---|---|---|---|---|---|
@@ -153,8 +170,11 @@ The tool's prediction (`necova predict sky130 RECORD --corner NAME`) against `si
 | second record | tt, 27 °C, 0.5 V | 0.981 / 0.991 | 13.1 / 16.9 kHz | 0.219 / 0.195 pF | 32.8 / 32.8 nA |
 | second record | fs, 85 °C, 0.8 V | 0.919 / 0.922 | 20.8 / 28.9 kHz | 0.197 / 0.173 pF | 65.3 / 65.1 nA |
 | second record | sf, -40 °C, 0.5 V | 0.977 / 0.990 | 7.3 / 12.3 kHz | 0.303 / 0.279 pF | 23.7 / 23.7 nA |
+| third record | tt, 27 °C, 0.5 V | 0.979 / 0.991 | 19.9 / 22.5 kHz | 0.111 / 0.122 pF | 34.0 / 34.0 nA |
+| third record | fs, 85 °C, 0.8 V | 0.913 / 0.913 | 33.4 / 37.8 kHz | 0.080 / 0.093 pF | 64.8 / 64.6 nA |
+| third record | sf, -40 °C, 0.5 V | 0.980 / 0.996 | 15.6 / 17.7 kHz | 0.155 / 0.167 pF | 24.5 / 24.5 nA |
 
-Each cell is predicted / simulated. The predicted follower slope follows the bench within 0.013 at every point. The gm bandwidth of the second record is predicted low, because its current into 1 pF peaks near 0.74 of gm at the cold slow corner, where the edge moves steeply with a few fF on z and with the mirror poles. `tests/test_follower_model.py` holds the first record's slope (within 0.03 at fs, 85 °C, 0.8 V and 0.01 at tt, 27 °C), its conductance on z at rest against an AC run (4.68 nS against 4.80 nS) and the second record's gm bandwidth without the wiring allowance (14.7 kHz against 16.8 kHz at tt, 27 °C, 0.5 V, within 15%). `tests/test_z_capacitance.py` compares one 10/8 bulk-driven unit's well capacitance from an AC run with a transient run (0.1955 pF both, tt, 27 °C, 10 kHz).
+Each cell is predicted / simulated; the third record's simulated figures are from `signoff sim signoff/vdba_sky130.toml gm follower supply --schematic` on this commit. The predicted follower slope follows the bench within 0.016 at every point. The gm bandwidth of the second record is predicted low, because its current into 1 pF peaks near 0.74 of gm at the cold slow corner, where the edge moves steeply with a few fF on z and with the mirror poles. The third record's current peaks at 0.833 of gm there, and `tests/test_bench_agreement.py` holds its predicted edge within 25% of an ngspice run of the schematic (15.6 kHz against 18.2 kHz). `tests/test_follower_model.py` holds the first record's slope (within 0.03 at fs, 85 °C, 0.8 V and 0.01 at tt, 27 °C), its conductance on z at rest against an AC run (4.68 nS against 4.80 nS) and the committed record's gm bandwidth without the layout capacitance (19.9 kHz against 22.5 kHz at tt, 27 °C, 0.5 V, within 15%). `tests/test_z_capacitance.py` compares one 10/8 bulk-driven unit's well capacitance from an AC run with a transient run (0.1955 pF both, tt, 27 °C, 10 kHz).
 
 ## Netlists and benches
 
@@ -181,24 +201,24 @@ The spec tables of the schematic, from `signoff sim` of every bench on SKY130 (2
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
-| supply_current | at most 80 nA | 65.1 nA (fs, 85 °C, 0.8 V) | 51.8 nA (ff, 85 °C, 0.8 V) |
-| gm | 70 to 250 nA/V | 96.9 (sf, 85 °C, 0.5 V) to 209.6 | 114.4 to 225.6 (ff, -40 °C, 0.8 V) |
-| gm_bandwidth | at least 1 kHz | 12.26 kHz (sf, -40 °C, 0.5 V) | 30.1 kHz (ss, 85 °C, 0.5 V) |
-| buffer_gain | at least 0.9 | 0.9974 (sf, 85 °C, 0.8 V) | 0.9953 (ff, 85 °C, 0.8 V) |
-| offset | mean ± 3σ within ±30 mV | -9.1 mV (tt, 85 °C, 0.5 V) | -7.9 mV (tt, 85 °C, 0.5 V) |
+| supply_current | at most 80 nA | 64.6 nA (fs, 85 °C, 0.8 V) | 51.8 nA (ff, 85 °C, 0.8 V) |
+| gm | 70 to 250 nA/V | 96.2 (sf, -40 °C, 0.5 V) to 210.9 | 114.4 to 225.6 (ff, -40 °C, 0.8 V) |
+| gm_bandwidth | at least 1 kHz | 17.73 kHz (sf, -40 °C, 0.5 V) | 30.1 kHz (ss, 85 °C, 0.5 V) |
+| buffer_gain | at least 0.9 | 0.9947 (sf, 85 °C, 0.8 V) | 0.9953 (ff, 85 °C, 0.8 V) |
+| offset | mean ± 3σ within ±30 mV | -8.8 mV (tt, 85 °C, 0.5 V) | -7.9 mV (tt, 85 °C, 0.5 V) |
 | area | at most 10000 um² | after layout only | no layout |
-| gm_at_vcm | 70 to 250 nA/V | 96.0 (sf, -40 °C, 0.5 V) to 209.5 | 113.6 to 218.7 (ff, -40 °C, 0.8 V) |
+| gm_at_vcm | 70 to 250 nA/V | 94.2 (sf, -40 °C, 0.5 V) to 210.8 | 113.6 to 218.7 (ff, -40 °C, 0.8 V) |
 | buffer_gain_at_vcm | at least 0.9 | 0.9975 (sf, 85 °C, 0.5 V) | 0.9899 (ff, 85 °C, 0.5 V) |
-| follower_gain | at least 0.9 | 0.9217 (fs, 85 °C, 0.8 V) | 0.9217 (tt, 27 °C, 0.8 V) |
-| follower_gain_mc | at least 0.9, every sample | 0.9274 (tt, 27 °C, 0.8 V, sample 11) | 0.9091 (tt, 27 °C, 0.8 V, sample 15) |
-| follower_peaking | at most 1 dB | 0.0001 dB (tt, 85 °C, 0.5 V) | 0 dB |
-| follower_startup | at most 10 mV | 0.42 mV (sf, -40 °C, 0.8 V) | 0.71 mV (sf, 85 °C, 0.8 V) |
+| follower_gain | at least 0.9 | 0.9129 (fs, 85 °C, 0.8 V) | 0.9217 (tt, 27 °C, 0.8 V) |
+| follower_gain_mc | at least 0.9, every sample | 0.9404 (tt, 27 °C, 0.8 V, sample 24) | 0.9091 (tt, 27 °C, 0.8 V, sample 15) |
+| follower_peaking | at most 1 dB | 0 dB | 0 dB |
+| follower_startup | at most 10 mV | 0.18 mV (tt, -40 °C, 0.8 V) | 0.71 mV (sf, 85 °C, 0.8 V) |
 | input_range (stretch) | at least 80 mV | missed: 36 mV (tt, -40 °C, 0.8 V) | missed: 24 mV (tt, -40 °C, 0.8 V) |
-| psrr (stretch) | none | 21.4 to 42.8 dB | 23.3 to 42.5 dB |
-| noise (stretch) | none | 70.4 to 116.3 uV rms | 62.3 to 117.5 uV rms |
-| gm_prediction (stretch) | at most 20% | 5.9% (ss, 85 °C, 0.5 V) | 9.3% (ff, 85 °C, 0.5 V) |
-| z_gain_at_vcm (stretch) | none | 14.1 to 116.6 | 12.2 to 105.3 |
-| z_capacitance (stretch) | none | 0.119 to 0.279 pF | 0.092 to 0.191 pF |
+| psrr (stretch) | none | 19.4 to 43.2 dB | 23.3 to 42.5 dB |
+| noise (stretch) | none | 69.4 to 113.7 uV rms | 62.3 to 117.5 uV rms |
+| gm_prediction (stretch) | at most 20% | 5.7% (ss, 85 °C, 0.5 V) | 9.3% (ff, 85 °C, 0.5 V) |
+| z_gain_at_vcm (stretch) | none | 11.7 to 117.9 | 12.2 to 105.3 |
+| z_capacitance (stretch) | none | 0.093 to 0.167 pF | 0.092 to 0.191 pF |
 
 Every row is met on the schematic on both kits. The first SKY130 record missed follower_gain (0.737 at fs, 85 °C, 0.8 V) and gm_bandwidth (no pass band at three 0.5 V corners) there, and the tool had predicted both as met, because it took gm at balanced inputs, left the wells' current out of the follower's rest and left z's own admittance out of the bandwidth (see Predictions against the benches).
 
@@ -206,8 +226,8 @@ The planted faults of the circuit, each a patch under `tests/faults/` that signo
 
 | Fault | Fails | SKY130 | SG13G2 |
 |---|---|---|---|
-| the input pfet on n (pb, whose shift adds to the negative nominal offset on both kits) at three times its width, as three times its units on SG13G2 | spec:offset (SKY130 after extraction, SG13G2 on the schematic) | -31.3 mV after extraction (tt, 85 °C, 0.5 V), with the wide B units drawn in the pair | -41.9 mV (tt, 85 °C, 0.5 V) |
-| the bias mirror output (nbo) at four times its width | spec:supply_current | 190.4 nA after extraction (fs, 85 °C, 0.8 V) | 188.0 nA (ff, 85 °C, 0.8 V) |
+| the input pfet on n (pb, whose shift adds to the negative nominal offset on both kits) at three times its width, as three times its units on SG13G2 | spec:offset (SKY130 after extraction, SG13G2 on the schematic) | -31.4 mV after extraction (tt, 85 °C, 0.5 V), with the wide B units drawn in the pair | -41.9 mV (tt, 85 °C, 0.5 V) |
+| the bias mirror output (nbo) at four times its width | spec:supply_current | 191.1 nA after extraction (fs, 85 °C, 0.8 V) | 188.0 nA (ff, 85 °C, 0.8 V) |
 
 The DTMOS pair's gate current in the netlist at sf, 85 °C on SKY130 is 4.12 pA per unit against 4.27 pA from the junction law of the equation layer (-3.5%, `tests/test_netlist.py`). `tests/test_gm_prediction.py` compares the post script's gm error at tt, 27 °C, 0.5 V with the error computed from the csv's predicted gm and the gm bench's printed gm_nav.
 
@@ -236,29 +256,29 @@ The floorplan (`FLOORPLAN` in `necova/vdba_layout.py`) stands the devices in nin
 
 A turned-over row has its gates below and its sources and drains above, so that two rows share a channel for the nets that both use. Metal 1 strips lead every gate, body pad, source and drain into the channel beside its row, where each net has one metal 2 bus. The buses lie on tracks at a 0.54 um pitch, packed by the left-edge rule, and a net whose strip from above would cross another net's strip from below takes a higher track. A net that reaches more than one channel has one vertical metal 3 trunk across the rows, in the free column nearest its connections, with a via2 on each of its buses, on the pair's buses and on a metal 2 pad on the pair's ring. Ports are pinned on their trunks, or on metal 2 where a net has none. The Miller capacitor sits at the lower right, partly over the right ends of two nfet bias rows, and no other trunk runs over it.
 
-bm (the buffer's mirror node) and z are kept short and away from w. The layout is refused when either runs beside w on one metal for more than 5 um closer than 1 um; the layout of this commit has 4.3 um of bm beside w and none of z. The drawn block is 112.72 um by 70.385 um, 7934 um² (`necova build sky130`), against 7999.5 um² from the sizing tool's estimate (-0.8%, `tests/test_vdba_layout.py` holds the two within 15%). `doc/vdba_sky130.png` shows the layout (drawn by `doc/picture.py`).
+bm (the buffer's mirror node) and z are kept short and away from w. The layout is refused when either runs beside w on one metal for more than 5 um closer than 1 um; the layout of this commit has none of either. The drawn block is 105.65 um by 70.385 um, 7436 um² (`necova build sky130`), against 7242.2 um² from the sizing tool's estimate (+2.7%, `tests/test_vdba_layout.py` holds the two within 15%). `doc/vdba_sky130.png` shows the layout (drawn by `doc/picture.py`).
 
 `necova check wells sky130` (run by `make build`) reads the built GDS and netlist of dtpair and vdba and fails unless every pfet lies in one n-well island, an island holds the units of one device only (units that sit on the same nets, labelled or joined by metal, while every unit of the input pair keeps an island of its own), every DTMOS island's n-tap is on its own gate and every other island's on the body that the netlist gives it, and the p+ ring around the input pair is a closed polygon around every device gated by p or n. It found 19 DTMOS islands, 3 other islands and a closed ring in the VDBA of this commit.
 
-signoff judges drc (the kit's KLayout deck and Magic's full rules), lvs, pex with parasitics = "c" and lef of vdba, and runs every bench on the extracted netlist. Wire resistance is left out because it moved no figure: the follower bench at tt, 27 °C, 0.8 V and the gm bench at sf, -40 °C, 0.5 V gave the same figures to three digits on the "c" and "rc" extractions of this layout, and every extracted run was four times slower with "rc". The table is from `signoff run signoff/vdba_sky130.toml` with parasitics = "rc" on the layout of this commit, after extraction:
+signoff judges drc (the kit's KLayout deck and Magic's full rules), lvs, pex with parasitics = "c" and lef of vdba, and runs every bench on the extracted netlist. Wire resistance is left out because it moved no figure: the follower bench at tt, 27 °C, 0.8 V and the gm bench at sf, -40 °C, 0.5 V gave the same figures to three digits on the "c" and "rc" extractions of the layout of commit 97f5400, and every extracted run was four times slower with "rc". The table is from `signoff run signoff/vdba_sky130.toml` (parasitics = "c") on the layout of this commit, after extraction, run in the working tree before the commit:
 
 | Row | Limit | SKY130 after extraction |
 |---|---|---|
-| supply_current | at most 80 nA | 64.8 nA (fs, 85 °C, 0.8 V) |
-| gm | 70 to 250 nA/V | 98.0 (sf, -40 °C, 0.5 V) to 209.5 |
-| gm_bandwidth | at least 1 kHz | missed: no pass band at sf, -40 °C, 0.5 V; at least 8.9 kHz at the other 21 corners |
-| buffer_gain | at least 0.9 | 1.0002 (tt, 27 °C, 0.5 V) |
-| offset | mean ± 3σ within ±30 mV | -8.9 mV (tt, 85 °C, 0.5 V) |
-| area | at most 10000 um² | 7934 um² |
-| gm_at_vcm | 70 to 250 nA/V | 96.0 (sf, -40 °C, 0.5 V) to 209.5 |
+| supply_current | at most 80 nA | 64.7 nA (fs, 85 °C, 0.8 V) |
+| gm | 70 to 250 nA/V | 96.2 (sf, -40 °C, 0.5 V) to 210.9 |
+| gm_bandwidth | at least 1 kHz | 14.5 kHz (sf, -40 °C, 0.5 V) |
+| buffer_gain | at least 0.9 | 0.9986 (sf, 85 °C, 0.8 V) |
+| offset | mean ± 3σ within ±30 mV | -9.1 mV (tt, 27 °C, 0.8 V) |
+| area | at most 10000 um² | 7436 um² |
+| gm_at_vcm | 70 to 250 nA/V | 94.2 (sf, -40 °C, 0.5 V) to 210.7 |
 | buffer_gain_at_vcm | at least 0.9 | 0.9989 (sf, 85 °C, 0.8 V) |
-| follower_gain | at least 0.9 | 0.9179 (fs, 85 °C, 0.8 V) |
-| follower_gain_mc | at least 0.9, every sample | 0.9307 (tt, 27 °C, 0.8 V, sample 3) |
-| follower_peaking | at most 1 dB | missed: 1.22 dB (tt, 27 °C, 0.8 V); at most 0.005 dB at the other 21 corners |
-| follower_startup | at most 10 mV | 0.17 mV (tt, -40 °C, 0.8 V) |
-| z_capacitance (stretch) | none | 0.225 to 0.341 pF |
+| follower_gain | at least 0.9 | 0.9224 (fs, 85 °C, 0.8 V) |
+| follower_gain_mc | at least 0.9, every sample | 0.9532 (tt, 27 °C, 0.8 V, sample 1) |
+| follower_peaking | at most 1 dB | 0 dB at every corner |
+| follower_startup | at most 10 mV | 0.13 mV (ff, -40 °C, 0.5 V) |
+| z_capacitance (stretch) | none | 0.136 to 0.199 pF |
 
-Two rows miss after extraction, each at one corner. The figures that follow come from ngspice runs of the bench's own deck at that corner on signoff's extracted netlist, with a capacitor added or parasitic capacitors taken out. At sf, -40 °C, 0.5 V z holds 0.336 pF of its own, and a pass band opens when 10 fF is taken off z (6.7 kHz). About 25 fF of z's layout capacitance is the n-wells of pbz and pbr to the substrate and 8 fF the gates' poly over those wells (the drawn areas at Magic's capacitances per area), which the sizing tool's 40 fF wiring allowance does not hold. The peak at tt, 27 °C, 0.8 V is the buffer's phase margin with the layout's capacitance on w (the n-well of pbw) and bm. It falls to 0 dB with 40 fF more between b1 and w, and to 0.79 dB with every grounded capacitance on w taken out, while taking out every coupling between two signal nets raises it to 1.46 dB. Both call for a new record, with the wells' capacitance in the tool's model.
+Every row is met after extraction. The second record missed two, each at one corner: no pass band at sf, -40 °C, 0.5 V, where z held 0.336 pF of its own, and a 1.22 dB follower peak at tt, 27 °C, 0.8 V. ngspice runs of the follower deck at that corner, 100 points a decade, showed why: a dip near 4.5 kHz and a resonance near 7.5 kHz, which reached 0.91 of the DC gain on the schematic and 1.13 after extraction. The sizing tool's model of the buffer alone, z driven from a source, peaked by 3.3 dB there. The third record halves the bulk-driven gate on z and w and the output stage's gate on b1 (see Sizing), and the follower's response at that corner is flat after extraction.
 
 The layout faults, each a patch under `tests/faults/` that signoff applies to a copy of the project before it builds the layout again:
 
