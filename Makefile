@@ -1,4 +1,4 @@
-KITS := sky130
+KITS := sky130 sg13g2
 TABLE_KITS := sky130 sg13g2
 DESIGN_KITS := sky130 sg13g2
 VENV := .venv
@@ -20,6 +20,7 @@ $(VENV)/installed: pyproject.toml
 build: $(VENV)/installed netlists
 	$(foreach kit,$(KITS),$(PYTHON) -m necova.cli build $(kit) &&) true
 	$(foreach kit,$(KITS),$(PYTHON) -m necova.cli check wells $(kit) &&) true
+	$(PYTHON) -m necova.cli check ihp
 
 # VDBA netlists from the committed design records; signoff runs the benches on them
 netlists: $(foreach kit,$(DESIGN_KITS),build/$(kit)/vdba.spice)

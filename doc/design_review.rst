@@ -152,10 +152,11 @@ runs after extraction. SG13G2 has no layout yet.
      - The spacing fault moves an A well toward its B neighbour (nets p and
        n), to 1.2 um on SG13G2 and 1.0 um on SKY130, and names the rule it
        expects to fail.
-     - In part. On SKY130 the well_spacing [[fault]]
-       (``tests/faults/well_spacing.patch``) moves the first A unit of the
-       input pair to 1.0 um from its B neighbour, and signoff's drc catches
-       it in dtpair and in the VDBA. SG13G2 has no layout yet.
+     - The well_spacing [[fault]] of each kit moves the first A unit of the
+       input pair toward its B neighbour, to 1.0 um on SKY130
+       (``tests/faults/well_spacing.patch``, caught by nwell.2a) and to
+       1.2 um on SG13G2 (``tests/faults/well_spacing_sg13g2.patch``, caught
+       by NW.b1), in dtpair and in the VDBA.
    * - DR10
      - The CI budget counted four benches, but the plan needs six (supply,
        gm, buffer, offset, psrr and noise), three offset corners of 40

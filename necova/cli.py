@@ -6,6 +6,7 @@ from pathlib import Path
 from .circuit import CircuitError
 from .dtpair import Dtpair
 from .gmid import PROCESSES, Table, TableError, build_tables, summary
+from .ihp import CELLS as IHP_CELLS, IhpError, check as check_ihp
 from .kits import KitError, load
 from .layout.placement import LayoutError
 from .buffer import BufferError
@@ -103,6 +104,11 @@ def main(argv=None):
     wells.add_argument("kit")
     wells.add_argument("--cell", action="append", help=f"cell to check, again for more (default {', '.join(CELLS)})")
     wells.add_argument("--out", default="build", help="build folder: cells are read from OUT/KIT")
+    ihp = checks.add_parser("ihp", help="measure LU.b and the wide-metal spacing rules of SG13G2, searching each "
+                                        "space beside wide metal up to twice the rule's value")
+    ihp.add_argument("--cell", action="append",
+                     help=f"cell to check, again for more (default {', '.join(IHP_CELLS)})")
+    ihp.add_argument("--out", default="build", help="build folder: cells are read from OUT/sg13g2")
     arguments = parser.parse_args(argv)
 
     try:
@@ -115,11 +121,11 @@ def main(argv=None):
         if arguments.command == "netlist":
             return netlist_command(arguments)
         if arguments.command == "check":
-            return wells_command(arguments)
+            return ihp_command(arguments) if arguments.check == "ihp" else wells_command(arguments)
         folder = build(arguments.kit, arguments.out, arguments.width, arguments.length, arguments.units,
                        arguments.record)
     except (KitError, CircuitError, LayoutError, TableError, NgspiceError, OutputError, SizingError, DesignError,
-            PredictionError, BufferError, WellsError) as error:
+            PredictionError, BufferError, WellsError, IhpError) as error:
         print(f"necova: {error}", file=sys.stderr)
         return 2
     print(f"necova: wrote {folder}")
@@ -230,7 +236,15 @@ def predict_command(arguments):
 
 
 def wells_command(arguments):
-    results = check_wells(load(arguments.kit), arguments.out, arguments.cell or CELLS)
+    return reported(check_wells(load(arguments.kit), arguments.out, arguments.cell or CELLS))
+
+
+def ihp_command(arguments):
+    return reported(check_ihp(arguments.out, arguments.cell or IHP_CELLS))
+
+
+def reported(results):
+    """Every finding of an own layout check on stderr and status 1, or each cell's summary and status 0."""
     findings = [finding for result in results for finding in result.findings]
     for finding in findings:
         print(f"necova: {finding}", file=sys.stderr)

@@ -1,9 +1,9 @@
 from dataclasses import dataclass
 
 from .circuit import Circuit, Device, Port
-from .layout.dtmos import dtmos_unit, strip, wire_width
+from .layout.cells import cells_for
+from .layout.dtmos import strip, wire_width
 from .layout.placement import Box, LayoutError, Placement
-from .layout.ring import substrate_ring
 
 PORTS = (Port("p", "input"), Port("n", "input"), Port("tail", "inout"), Port("da", "output"),
          Port("db", "output"), Port("vdd", "supply"), Port("vss", "ground"))
@@ -55,9 +55,10 @@ class Dtpair:
     def placement(self, kit):
         circuit = self.circuit()
         circuit.check_sizes(kit)
-        unit = dtmos_unit(kit, self.width_um, self.length_um)
-        width = wire_width(kit)
-        spacing = kit.rule("nwell.2a") + 130
+        drawings = cells_for(kit)
+        unit = drawings.dtmos_unit(kit, self.width_um, self.length_um)
+        width, routing = wire_width(kit), kit.wiring()
+        spacing = round(kit.well_spacing_um * 1000) + 130
         pitch = unit.well.width + spacing
         units = [unit.moved(index * pitch, 0) for index in range(len(circuit.devices))]
 
@@ -76,21 +77,21 @@ class Dtpair:
             placement.extend(drawn.shapes)
             if device.shorted:
                 plate = Box(drawn.source_strip.left, drawn.source_strip.bottom, drawn.drain_strip.right, drawn.gate_pad.top)
-                placement.add("met1", plate, "vdd")
+                placement.add(routing.strip, plate, "vdd")
                 strip(kit, placement, drawn.gate_pad, buses["vdd"], "vdd")
                 continue
-            placement.add("met1", drawn.gate_pad, device.gate)
+            placement.add(routing.strip, drawn.gate_pad, device.gate)
             strip(kit, placement, drawn.gate_pad, buses[device.gate], device.gate)
             strip(kit, placement, drawn.source_strip, buses[device.source], device.source)
             strip(kit, placement, drawn.drain_strip, buses[device.drain], device.drain)
 
         for net, box in buses.items():
-            placement.add("met2", box, net)
-            placement.pin(net, "met2", box)
+            placement.add(routing.bus, box, net)
+            placement.pin(net, routing.bus, box)
 
         inside = Box(left, buses[below[-1]].bottom, right, buses[above[-1]].top).grown(600)
-        shapes, metal = substrate_ring(kit, inside, "vss")
+        shapes, metal = drawings.substrate_ring(kit, inside, "vss")
         placement.extend(shapes)
         for box in metal:
-            placement.pin("vss", "met1", box)
+            placement.pin("vss", routing.strip, box)
         return placement.normalized()

@@ -1,13 +1,14 @@
+import math
 import re
 from collections import defaultdict
 from dataclasses import dataclass
 
 from .dtpair import Dtpair
+from .layout.cells import cells_for
 from .layout.coupling import beside
 from .layout.dtmos import half, strip, wire_width
-from .layout.fingers import fingers
-from .layout.mim import mim_capacitor
 from .layout.placement import Box, LayoutError, Placement, Shape
+from .vdba import PORTS
 
 PAIR_DEVICES = re.compile(r"p[ab]\d*|pdummy_(left|right)")
 PAIR = "pair"
@@ -25,6 +26,23 @@ FLOORPLAN = (
     (False, ("nbd", "nrg")),
     (True, ("nbo", "ncl")),
 )
+
+# SG13G2's nanoampere nfets are 80 um long, so their units stand in rows of two, and the input pair sits
+# among the tall pfets rather than beside the thin OTA nfets
+FLOORPLAN_SG13G2 = (
+    (False, ("nza", "nmb", "nla", "nlb", "nbw")),
+    (False, ("pmz", "pmd", "prd", "pbz", "pbw", "pbr", PAIR)),
+    (True, ("ptail", "prc")),
+    (False, ("pbt", "pbl")),
+    (True, ("pbd", "prs")),
+    (False, ("nb1", "nbm")),
+    (True, ("nbd*2",)),
+    (False, ("nbd*2",)),
+    (True, ("nbd", "nrs")),
+    (False, ("nbo",)),
+    (True, ("nrg", "ncl")),
+)
+FLOORPLANS = {"sky130": FLOORPLAN, "sg13g2": FLOORPLAN_SG13G2}
 
 # metal of the buffer's mirror node and of z beside w couples the output back into the follower's loop and
 # peaks it, so such runs are held short
@@ -45,10 +63,10 @@ class Item:
     name: str
     shapes: list
     outline: Box
-    up: list            # (net, metal 1 pad) led up into the channel above
-    down: list          # (net, metal 1 strip) led down into the channel below
-    landings: list      # (net, metal 2 box) that a trunk meets with a via2 where it crosses
-    rings: list         # (net, metal 1 box) that a trunk meets through a metal 2 pad
+    up: list            # (net, strip-metal pad) led up into the channel above
+    down: list          # (net, strip-metal strip) led down into the channel below
+    landings: list      # (net, bus-metal box) that a trunk meets with a via where it crosses
+    rings: list         # (net, strip-metal box) that a trunk meets through a bus-metal pad
     device: object = None   # the first unit of the fingers' device
 
     def moved(self, dx, dy):
@@ -64,7 +82,7 @@ def flipped(box):
 
 
 def finger_item(kit, device, name, count, flip):
-    drawn = fingers(kit, device, count)
+    drawn = cells_for(kit).fingers(kit, device, count)
     shapes = list(drawn.shapes)
     up, down = list(drawn.up), list(drawn.down)
     outline = drawn.outline
@@ -76,11 +94,14 @@ def finger_item(kit, device, name, count, flip):
 
 
 def pair_item(kit, design):
-    """The dtpair cell, its outline grown so that its ring's p+ implant keeps psd.1 from a neighbour's."""
+    """The dtpair cell, its outline grown so that its ring's p+ implant keeps its spacing from a neighbour's."""
+    routing = kit.wiring()
     cell = Dtpair(design.pair.width_um, design.pair.length_um, design.pair.units, name="vdba_pair").placement(kit)
-    landings = [(pin.net, pin.box) for pin in cell.pins if pin.layer == "met2"]
-    rings = [(pin.net, pin.box) for pin in cell.pins if pin.layer == "met1"]
-    return Item(PAIR, list(cell.shapes), cell.extent.grown(half(kit, kit.rule("psd.1"))), [], [], landings, rings)
+    landings = [(pin.net, pin.box) for pin in cell.pins if pin.layer == routing.bus]
+    rings = [(pin.net, pin.box) for pin in cell.pins if pin.layer == routing.strip]
+    # a trunk meets the ring through a bus-metal pad, which must keep its spacing from the buses beside the cell
+    margin = max(half(kit, kit.rule(routing.implant_space)), kit.rule(routing.bus_space))
+    return Item(PAIR, list(cell.shapes), cell.extent.grown(margin), [], [], landings, rings)
 
 
 def rows_of(kit, design, floorplan):
@@ -145,7 +166,7 @@ def centre(box, grid):
 
 @dataclass
 class Channel:
-    """The metal 2 buses between two rows, with the metal 1 strips that reach them."""
+    """The buses between two rows, with the strips that reach them."""
 
     upper: list         # (net, pad) of the row above
     lower: list         # (net, pad) of the row below
@@ -156,20 +177,32 @@ class Channel:
         return list(dict.fromkeys(net for net, _ in self.upper + self.lower))
 
 
+def least_length(kit, width):
+    """The shortest bus-metal shape of the given width that meets the kit's area rule, in nm, on the grid."""
+    routing = kit.wiring()
+    if not routing.bus_area:
+        return 0
+    length = math.ceil(kit.rules[routing.bus_area].value_um * 1e6 / width)
+    return length + (-length) % (2 * kit.grid_nm)
+
+
 def assign_tracks(kit, channel, trunks, where):
     """Tracks from the top by the left-edge rule. A net whose strip from above meets a strip from below of
-    another net at the same place must lie above that net, or the two strips would cross on metal 1."""
-    width = wire_width(kit)
-    reach = kit.rule("via2.1a") // 2 + kit.rule("via2.5")
+    another net at the same place must lie above that net, or the two strips would cross."""
+    width, routing = wire_width(kit), kit.wiring()
+    reach = kit.rule(routing.trunk_via_size) // 2 + kit.rule(routing.trunk_via_enclosures[0])
     spans = {}
     for net in channel.nets():
         xs = [centre(pad, kit.grid_nm) for name, pad in channel.upper + channel.lower if name == net]
         low, high = min(xs) - width // 2, max(xs) + width // 2
         if net in trunks:
             low, high = min(low, trunks[net] - reach), max(high, trunks[net] + reach)
+        short = least_length(kit, width) - (high - low)
+        if short > 0:
+            low, high = low - short // 2 - kit.grid_nm, high + short // 2 + kit.grid_nm
         spans[net] = (low - low % kit.grid_nm, high + (-high) % kit.grid_nm)
 
-    clearance = width + kit.rule("m1.2")
+    clearance = width + kit.rule(routing.strip_space)
     above = defaultdict(set)    # net -> nets that must lie above it
     for net, pad in channel.upper:
         for other, low_pad in channel.lower:
@@ -194,7 +227,7 @@ def assign_tracks(kit, channel, trunks, where):
 
 
 def trunk_columns(kit, nets, left, right, fixed, keep_out):
-    """A metal 3 column for each net: the free column nearest its wanted place whose levels it can share.
+    """A trunk column for each net: the free column nearest its wanted place whose levels it can share.
     nets: net -> (wanted x, lowest level, highest level, (low, high) x range that the column must lie in)."""
     columns = defaultdict(list)     # x -> [(low level, high level)]
     chosen = {}
@@ -210,23 +243,28 @@ def trunk_columns(kit, nets, left, right, fixed, keep_out):
         free = [x for x in places if within_low <= x <= within_high and
                 all(high_level < low or low_level > high for low_level, high_level in columns[x])]
         if not free:
-            raise LayoutError(f"no metal 3 column is free for the net {net}")
+            raise LayoutError(f"no trunk column is free for the net {net}")
         x = min(free, key=lambda x: (abs(x - wanted), x))
         chosen[net] = x
         columns[x].append((low, high))
     return chosen
 
 
-def vdba_placement(kit, design, floorplan=FLOORPLAN):
-    """The whole VDBA: devices as fingers in rows, the input pair as the dtpair cell, metal 2 buses in the
-    channels between rows, metal 3 trunks across rows, and the Miller capacitor over the lowest rows."""
-    width = wire_width(kit)
-    half_via, half_via2 = kit.rule("via.1a") // 2, kit.rule("via2.1a") // 2
-    trunk_width = kit.rule("via2.1a") + 2 * kit.rule("m3.4")
+def vdba_placement(kit, design, floorplan=None):
+    """The whole VDBA: devices as fingers in rows, the input pair as the dtpair cell, buses in the channels
+    between rows, trunks across rows, and the Miller capacitor over the lowest rows."""
+    width, routing = wire_width(kit), kit.wiring()
+    half_via, half_via2 = kit.rule(routing.strip_via_size) // 2, kit.rule(routing.trunk_via_size) // 2
+    bus_over, trunk_over = (kit.rule(name) for name in routing.trunk_via_enclosures)
+    trunk_width = kit.rule(routing.trunk_via_size) + 2 * trunk_over
     trunk_width += trunk_width % (2 * kit.grid_nm)
-    if TRUNK_PITCH - trunk_width < kit.rule("m3.2") or TRACK_PITCH - width < kit.rule("m2.2"):
+    if TRUNK_PITCH - trunk_width < kit.rule(routing.trunk_space) or TRACK_PITCH - width < kit.rule(routing.bus_space):
         raise LayoutError(f"the trunk pitch of {TRUNK_PITCH} nm or the track pitch of {TRACK_PITCH} nm breaks "
-                          f"m3.2 or m2.2 on {kit.name}")
+                          f"{routing.trunk_space} or {routing.bus_space} on {kit.name}")
+    if floorplan is None:
+        if kit.name not in FLOORPLANS:
+            raise LayoutError(f"no VDBA floorplan for the kit {kit.name}; known: {', '.join(FLOORPLANS)}")
+        floorplan = FLOORPLANS[kit.name]
     rows = rows_of(kit, design, floorplan)
 
     # first pass: rows at their own heights with empty channels, to find each net's levels and places
@@ -256,12 +294,12 @@ def vdba_placement(kit, design, floorplan=FLOORPLAN):
                 within[net] = (max(low, box.left + width), min(high, box.right - width))
 
     # the Miller capacitor at the lower right, turned over so that a trunk from above meets each plate's pad
-    capacitor = turned(mim_capacitor(kit, kit_side(kit, design.miller_pf), landing="met3"))
+    capacitor = turned(cells_for(kit).mim_capacitor(kit, kit_side(kit, design.miller_pf), landing=routing.trunk))
     cap_dx = right - capacitor.outline.right
     cap_dx -= cap_dx % kit.grid_nm
     capacitor = capacitor.moved(cap_dx, 0)
-    # the bottom plate's trunk keeps m3.3d from the plate and meets its pad through a met3 bridge
-    apart = capacitor.bottom_pad.left - kit.rule("m3.3d") - trunk_width // 2
+    # the bottom plate's trunk keeps the wide-metal spacing from the plate and meets its pad through a bridge
+    apart = capacitor.bottom_pad.left - kit.rule(routing.trunk_wide_space) - trunk_width // 2
     apart -= apart % kit.grid_nm
     fixed = {"b1": centre(capacitor.top_pad, kit.grid_nm), "w": apart}
     for net in fixed:
@@ -306,9 +344,9 @@ def vdba_placement(kit, design, floorplan=FLOORPLAN):
                 strip(kit, placement, pad, buses[index + 1][net], net)
     for here in buses:
         for net, box in here.items():
-            placement.add("met2", box, net)
+            placement.add(routing.bus, box, net)
 
-    # trunks, each with a via2 on every bus and pair bus that it meets; a ring is met through a metal 2 pad
+    # trunks, each with a via on every bus and pair bus that it meets; a ring is met through a bus-metal pad
     landings, pads = defaultdict(list), defaultdict(list)
     for here in buses:
         for net, box in here.items():
@@ -324,9 +362,10 @@ def vdba_placement(kit, design, floorplan=FLOORPLAN):
                 if x is not None and box.width > box.height and box.left + width <= x <= box.right - width:
                     y = (box.bottom + box.top) // 2
                     y -= y % kit.grid_nm
-                    placement.add("via", Box(x - half_via, y - half_via, x + half_via, y + half_via), net)
-                    pad = kit.rule("via2.1a") // 2 + kit.rule("via2.5")
-                    placement.add("met2", Box(x - pad, y - pad, x + pad, y + pad), net)
+                    placement.add(routing.strip_via, Box(x - half_via, y - half_via, x + half_via, y + half_via), net)
+                    pad = half_via2 + bus_over
+                    along = max(pad, least_length(kit, 2 * pad) // 2)
+                    placement.add(routing.bus, Box(x - along, y - pad, x + along, y + pad), net)
                     landings[net].append(y)
                     break
     cap_dy = top - capacitor.outline.bottom
@@ -336,29 +375,29 @@ def vdba_placement(kit, design, floorplan=FLOORPLAN):
     for net, pad in (("b1", capacitor.top_pad), ("w", capacitor.bottom_pad)):
         pads[net].append((pad.bottom + pad.top) // 2)
     bottom = capacitor.bottom_pad
-    placement.add("met3", Box(fixed["w"] - trunk_width // 2, bottom.bottom, bottom.right, bottom.top), "w")
+    placement.add(routing.trunk, Box(fixed["w"] - trunk_width // 2, bottom.bottom, bottom.right, bottom.top), "w")
 
     trunk_boxes = {}
-    reach = half_via2 + kit.rule("via2.5")
+    reach = half_via2 + bus_over
     for net, x in trunks.items():
         ys = landings[net] + pads[net]
         if len(ys) < 2:
-            raise LayoutError(f"the metal 3 trunk of {net} meets only {len(ys)} bus")
+            raise LayoutError(f"the trunk of {net} meets only {len(ys)} bus")
         box = Box(x - trunk_width // 2, min(ys) - reach, x + trunk_width // 2, max(ys) + reach)
-        placement.add("met3", box, net)
+        placement.add(routing.trunk, box, net)
         trunk_boxes[net] = box
         for y in landings[net]:
-            placement.add("via2", Box(x - half_via2, y - half_via2, x + half_via2, y + half_via2), net)
+            placement.add(routing.trunk_via, Box(x - half_via2, y - half_via2, x + half_via2, y + half_via2), net)
 
-    for port in ("vdd", "vss", "ibias", "p", "n", "z", "w", "vcm"):
+    for port in (port.name for port in PORTS):
         if port in trunk_boxes:
-            placement.pin(port, "met3", trunk_boxes[port])
+            placement.pin(port, routing.trunk, trunk_boxes[port])
             continue
         boxes = [here[port] for here in buses if port in here]
         boxes += [box for row in final for item in row for net, box in item.landings if net == port]
         if not boxes:
             raise LayoutError(f"no device of the design reaches the port {port}")
-        placement.pin(port, "met2", boxes[0])
+        placement.pin(port, routing.bus, boxes[0])
     check_beside_w(placement)
     return placement.normalized()
 

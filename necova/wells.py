@@ -6,10 +6,40 @@ import klayout.db as db
 
 CELLS = ("dtpair", "vdba")
 INPUTS = ("p", "n")
-CONNECTIONS = (("nwell", "ntap"), ("ntap", "licon"), ("ptap", "licon"), ("psd", "licon"), ("nsd", "licon"),
-               ("poly", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
-               ("met2", "via2"), ("via2", "met3"))
-LABELS = {"met1.label": "met1", "met2.label": "met2", "met3.label": "met3"}
+
+
+@dataclass(frozen=True)
+class Recipe:
+    """How one kit's drawn layers make p+ and n+ diffusion, taps and the conducting stack."""
+
+    layers: tuple           # drawn layers read from the GDS
+    stack: tuple            # conductors from the contacts up, each joined to the next
+    contact: str            # the cut that joins diffusion, taps and poly to the first conductor
+    labels: tuple           # metals whose labels name nets
+    implants: object        # layers -> (p+ diffusion, n-tap, p-tap, n+ diffusion)
+
+
+def sky130_implants(layers):
+    return (layers["diff"] & layers["psdm"], layers["tap"] & layers["nsdm"], layers["tap"] & layers["psdm"],
+            layers["diff"] & layers["nsdm"])
+
+
+def sg13g2_implants(layers):
+    # Activ draws diffusion and taps alike: pSD makes it p+, and n+ is Activ without pSD
+    p_plus, n_plus = layers["diff"] & layers["psdm"], layers["diff"] - layers["psdm"]
+    return p_plus & layers["nwell"], n_plus & layers["nwell"], p_plus - layers["nwell"], n_plus - layers["nwell"]
+
+
+RECIPES = {
+    "sky130": Recipe(("nwell", "diff", "tap", "poly", "licon", "nsdm", "psdm", "li", "mcon", "met1", "via", "met2",
+                      "via2", "met3"),
+                     ("li", "mcon", "met1", "via", "met2", "via2", "met3"), "licon", ("met1", "met2", "met3"),
+                     sky130_implants),
+    "sg13g2": Recipe(("nwell", "diff", "poly", "cont", "psdm", "met1", "via", "met2", "via2", "met3", "via3",
+                      "met4"),
+                     ("met1", "via", "met2", "via2", "met3", "via3", "met4"), "cont", ("met1", "met2", "met3", "met4"),
+                     sg13g2_implants),
+}
 
 # closing distance used only to point at a gap in an open ring
 GAP_SEARCH_NM = 1000
@@ -98,13 +128,15 @@ def check(kit, folder, cells=CELLS):
     """Read KIT's cells from folder and check their wells and substrate ring. One result for each cell."""
     if not kit.layers:
         raise WellsError(f"{kit.name} has no drawn cells for the wells check, because the kit names no layers")
+    if kit.name not in RECIPES:
+        raise WellsError(f"the wells check cannot read the layers of {kit.name}; it reads {', '.join(RECIPES)}")
     folder = Path(folder) / kit.name
     return [check_cell(kit, folder, cell) for cell in cells]
 
 
 def check_cell(kit, folder, cell):
     instances = read_netlist(kit, folder / f"{cell}.spice", cell)
-    layout, top = read_layout(kit, folder / f"{cell}.gds", cell)
+    layout, top = read_layout(folder / f"{cell}.gds", cell, WellsError)
     return Extraction(kit, layout, top).check(cell, instances)
 
 
@@ -170,18 +202,19 @@ def read_netlist(kit, path, cell):
 
 # layout
 
-def read_layout(kit, path, cell):
+def read_layout(path, cell, error):
+    """The layout of a GDS file and its cell, or error with the cause."""
     if not path.is_file():
-        raise WellsError(f"layout {path} not found; run 'make build'")
+        raise error(f"layout {path} not found; run 'make build'")
     layout = db.Layout()
     try:
         layout.read(str(path))
-    except RuntimeError as error:
-        raise WellsError(f"cannot read layout {path}: {str(error).split(' in Layout.read')[0]}") from None
+    except RuntimeError as reason:
+        raise error(f"cannot read layout {path}: {str(reason).split(' in Layout.read')[0]}") from None
     top = layout.cell(cell)
     if top is None:
         held = ", ".join(sorted(item.name for item in layout.each_cell())) or "no cells"
-        raise WellsError(f"{path} holds no cell {cell}; it holds {held}")
+        raise error(f"{path} holds no cell {cell}; it holds {held}")
     return layout, top
 
 
@@ -190,40 +223,41 @@ class Extraction:
 
     def __init__(self, kit, layout, top):
         self.layout, self.top = layout, top
-        indices = {name: layout.layer(*kit.layer(name)) for name in
-                   ("nwell", "diff", "tap", "poly", "licon", "nsdm", "psdm", "li", "mcon", "met1", "via", "met2", "via2",
-                    "met3")}
-        label_indices = {name: layout.layer(*kit.layer(name)) for name in LABELS}
+        recipe = RECIPES[kit.name]
+        indices = {name: layout.layer(*kit.layer(name)) for name in recipe.layers}
+        label_indices = {metal: layout.layer(*kit.layer(f"{metal}.label")) for metal in recipe.labels}
 
         # labels of the top cell only, taken before the flattening brings in those of subcells
         texts = []
-        for name, index in label_indices.items():
+        for metal, index in label_indices.items():
             for shape in top.shapes(index).each():
                 if shape.is_text():
-                    texts.append((LABELS[name], shape.text.string.lower(), shape.text.trans.disp))
+                    texts.append((metal, shape.text.string.lower(), shape.text.trans.disp))
         top.flatten(True)
 
         # geometry from the drawn shapes, because the extracted layers also hold the device terminals
         drawn = {name: db.Region(top.begin_shapes_rec(index)) for name, index in indices.items()}
-        self.regions = {"nwell": drawn["nwell"], "pgate": drawn["poly"] & drawn["diff"] & drawn["psdm"],
-                        "ntap": drawn["tap"] & drawn["nsdm"], "ptap": drawn["tap"] & drawn["psdm"]}
+        pdiff, ntap, ptap, _ = recipe.implants(drawn)
+        self.regions = {"nwell": drawn["nwell"], "pgate": drawn["poly"] & pdiff, "ntap": ntap, "ptap": ptap}
 
         # connectivity
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         layers = {name: self.l2n.make_layer(index, name) for name, index in indices.items()}
-        pdiff = layers["diff"] & layers["psdm"]
-        derived = {"pgate": layers["poly"] & pdiff, "ntap": layers["tap"] & layers["nsdm"],
-                   "ptap": layers["tap"] & layers["psdm"], "nsd": (layers["diff"] & layers["nsdm"]) - layers["poly"]}
+        pdiff, ntap, ptap, ndiff = recipe.implants(layers)
+        derived = {"pgate": layers["poly"] & pdiff, "ntap": ntap, "ptap": ptap, "nsd": ndiff - layers["poly"]}
         derived["psd"] = pdiff - derived["pgate"]
         for name, region in derived.items():
             self.l2n.register(region, name)
         layers.update(derived)
         self.l2n.extract_devices(db.DeviceExtractorMOS4Transistor("PFET"),
                                  {"SD": layers["psd"], "G": layers["pgate"], "P": layers["poly"], "W": layers["nwell"]})
-        for name in ("nwell", "ntap", "ptap", "psd", "nsd", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2",
-                     "met3"):
+        conductors = ("nwell", "ntap", "ptap", "psd", "nsd", "poly", recipe.contact) + recipe.stack
+        for name in conductors:
             self.l2n.connect(layers[name])
-        for first, second in CONNECTIONS:
+        for name in ("ntap", "ptap", "psd", "nsd", "poly"):
+            self.l2n.connect(layers[name], layers[recipe.contact])
+        self.l2n.connect(layers["nwell"], layers["ntap"])
+        for first, second in zip((recipe.contact,) + recipe.stack, recipe.stack):
             self.l2n.connect(layers[first], layers[second])
         self.l2n.extract_netlist()
         self.problems = [entry.message for entry in self.l2n.each_log_entry()

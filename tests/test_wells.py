@@ -310,9 +310,14 @@ def test_layer_the_kit_does_not_name_fails(tmp_path):
         check(kit, tmp_path)
 
 
-def test_sg13g2_has_nothing_to_check(tmp_path, capsys):
+def test_sg13g2_without_a_build_fails(tmp_path, capsys):
     assert main(["check", "wells", "sg13g2", "--out", str(tmp_path)]) == 2
-    assert "sg13g2 has no drawn cells for the wells check" in capsys.readouterr().err
+    assert "netlist" in capsys.readouterr().err
+
+
+def test_a_kit_without_a_recipe_fails(tmp_path):
+    with pytest.raises(WellsError, match="cannot read the layers of nokit"):
+        check(dataclasses.replace(load("sky130"), name="nokit"), tmp_path)
 
 
 def test_unknown_kit_fails(tmp_path, capsys):

@@ -30,6 +30,28 @@ class DeviceKind:
 
 
 @dataclass(frozen=True)
+class Routing:
+    """The block's wiring: device pads and the strips from them on one metal, the buses in the channels between
+    rows on the next, and the trunks across the rows on the one above, with the rules that space them."""
+
+    strip: str
+    strip_via: str
+    bus: str
+    trunk_via: str
+    trunk: str
+    strip_via_size: str
+    strip_via_enclosures: tuple    # by the strip's metal, by the bus's
+    strip_space: str
+    bus_space: str
+    trunk_via_size: str
+    trunk_via_enclosures: tuple    # by the bus's metal, by the trunk's
+    trunk_space: str
+    trunk_wide_space: str          # to a trunk-metal plate wider than the rule's threshold
+    implant_space: str             # between p+ implants of two blocks that abut
+    bus_area: str = ""             # least area of a bus-metal shape, where the kit has such a rule
+
+
+@dataclass(frozen=True)
 class Simulation:
     library: str
     sections: dict
@@ -73,6 +95,8 @@ class Kit:
     # the drawn layout's capacitance on the VDBA's inner nets as (net, other net, fF), "0" standing for the
     # substrate and the quiet nets; the sizing tool adds it to the buffer it simulates and to the OTA's poles
     layout_ff: tuple = ()
+    routing: Routing = None
+    lef_names: dict = field(default_factory=dict)   # logical metal layer to its LEF name
     well_spacing_um: float = 0.0    # between n-wells of different nets
     well_enclosure_um: float = 0.0  # n-well past p+ diffusion
     instance_words: str = ""   # written after W and L on every transistor instance
@@ -89,6 +113,11 @@ class Kit:
             return self.devices[role]
         except KeyError:
             raise KitError(f"{self.name} has no device for the role {role}") from None
+
+    def wiring(self):
+        if self.routing is None:
+            raise KitError(f"{self.name} gives no routing layers for a layout")
+        return self.routing
 
     def layer(self, name):
         try:

@@ -1,4 +1,4 @@
-from . import DeviceKind, Kit, Rule, Simulation
+from . import DeviceKind, Kit, Routing, Rule, Simulation
 
 DEVICES = {
     "pfet": DeviceKind("sky130_fd_pr__pfet_01v8_lvt", min_width_um=0.42, min_length_um=0.35,
@@ -155,6 +155,13 @@ LAYOUT_FF = (
     ("da", "0", 36), ("db", "0", 31), ("da", "db", 10), ("pm", "0", 41),
 )
 
+ROUTING = Routing(
+    strip="met1", strip_via="via", bus="met2", trunk_via="via2", trunk="met3",
+    strip_via_size="via.1a", strip_via_enclosures=("via.5a", "m2.5"), strip_space="m1.2", bus_space="m2.2",
+    trunk_via_size="via2.1a", trunk_via_enclosures=("via2.5", "m3.4"), trunk_space="m3.2", trunk_wide_space="m3.3d",
+    implant_space="psd.1",
+)
+
 KIT = Kit(
     name="sky130",
     pdk="sky130A",
@@ -172,6 +179,8 @@ KIT = Kit(
     # z's wiring and wells are in layout_ff, so no separate allowance
     z_wiring_ff=0.0,
     layout_ff=LAYOUT_FF,
+    routing=ROUTING,
+    lef_names={"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"},
     well_spacing_um=RULES["nwell.2a"].value_um,
     well_enclosure_um=RULES["difftap.8"].value_um,
     # the models are binned in W and L, so between the table sizes I_D is far from the blend of its

@@ -1,6 +1,6 @@
 from .placement import LayoutError
 
-METALS = ("li", "met1", "met2", "met3", "met4")
+METALS = ("li", "met1", "met2", "met3", "met4", "met5", "topmet1", "topmet2")
 
 
 def run_beside(first, second, within):

@@ -34,19 +34,22 @@ def cuts(start, end, size, space, margin):
 
 
 def wire_width(kit):
-    """Metal 1 strips and metal 2 buses: one via with its enclosure on both sides."""
-    return kit.rule("via.1a") + 2 * max(kit.rule("via.5a"), kit.rule("m2.5"))
+    """Strips and buses: one strip via with its enclosure on both sides."""
+    routing = kit.wiring()
+    return kit.rule(routing.strip_via_size) + 2 * max(kit.rule(name) for name in routing.strip_via_enclosures)
 
 
 def strip(kit, placement, start, bus, net):
-    """A metal 1 strip from a pad to a metal 2 bus, with one via at the bus."""
-    width, half_via = wire_width(kit), kit.rule("via.1a") // 2
+    """A strip from a pad to a bus, with one via at the bus."""
+    routing = kit.wiring()
+    width, half_via = wire_width(kit), kit.rule(routing.strip_via_size) // 2
     centre = (start.left + start.right) // 2
     centre -= centre % kit.grid_nm
     bottom, top = (bus.bottom, start.top) if bus.top < start.bottom else (start.bottom, bus.top)
-    placement.add("met1", Box(centre - width // 2, bottom, centre + width // 2, top), net)
+    placement.add(routing.strip, Box(centre - width // 2, bottom, centre + width // 2, top), net)
     middle = (bus.bottom + bus.top) // 2
-    placement.add("via", Box(centre - half_via, middle - half_via, centre + half_via, middle + half_via), net)
+    placement.add(routing.strip_via, Box(centre - half_via, middle - half_via, centre + half_via, middle + half_via),
+                  net)
 
 
 def half(kit, value):

@@ -121,7 +121,7 @@ class Placement:
             lines += ["    END", f"  END {net}"]
         pinned = {(pin.layer, pin.box) for pin in self.pins}
         lines.append("  OBS")
-        for layer in ("li", "met1", "met2", "met3", "met4"):
+        for layer in kit.lef_names:
             boxes = [shape.box for shape in self.shapes if shape.layer == layer and (layer, shape.box) not in pinned]
             if boxes:
                 lines.append(f"    LAYER {metal_name(kit, layer)} ;")
@@ -140,7 +140,10 @@ def enclosing(boxes):
 
 
 def metal_name(kit, layer):
-    return {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}[layer]
+    try:
+        return kit.lef_names[layer]
+    except KeyError:
+        raise LayoutError(f"{kit.name} gives no LEF name for the layer {layer}") from None
 
 
 def as_db(box):

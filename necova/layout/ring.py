@@ -15,13 +15,20 @@ def substrate_ring(kit, inner, net):
         metal.append(side)
         shapes.append(Shape("met1", side, net))
 
-    # cuts along the bands, the corners belong to the horizontal bands
     offset = (band - licon) // 2
     for cut, size, space in (("licon", licon, kit.rule("licon.2")), ("mcon", mcon, kit.rule("ct.2"))):
-        for bottom in (outer.bottom + offset, inner.top + offset):
-            for left in cuts(outer.left, outer.right, size, space, offset):
-                shapes.append(Shape(cut, Box(left, bottom, left + size, bottom + size)))
-        for left in (outer.left + offset, inner.right + offset):
-            for bottom in cuts(inner.bottom, inner.top, size, space, space):
-                shapes.append(Shape(cut, Box(left, bottom, left + size, bottom + size)))
+        shapes += band_cuts(inner, outer, cut, size, space, offset)
     return shapes, metal
+
+
+def band_cuts(inner, outer, cut, size, space, offset):
+    """Cuts along the four bands between inner and outer, offset in from the bands' outer edges; the corners
+    belong to the horizontal bands."""
+    shapes = []
+    for bottom in (outer.bottom + offset, inner.top + offset):
+        for left in cuts(outer.left, outer.right, size, space, offset):
+            shapes.append(Shape(cut, Box(left, bottom, left + size, bottom + size)))
+    for left in (outer.left + offset, inner.right + offset):
+        for bottom in cuts(inner.bottom, inner.top, size, space, space):
+            shapes.append(Shape(cut, Box(left, bottom, left + size, bottom + size)))
+    return shapes

@@ -8,8 +8,8 @@ One typed object describes each cell. Frozen dataclasses in `necova/circuit.py` 
 
 | Cell | Kit | State |
 |---|---|---|
-| dtpair | SKY130 | drawn, DRC, LVS, extraction and LEF judged by signoff |
-| vdba | SKY130, SG13G2 | sized on both kits (`designs/vdba_sky130.toml`, `designs/vdba_sg13g2.toml`); on SKY130 drawn, DRC, LVS, extraction and LEF judged by signoff and every bench run after extraction; on SG13G2 judged on the schematic, no layout yet |
+| dtpair | SKY130, SG13G2 | drawn, DRC, LVS, extraction and LEF judged by signoff |
+| vdba | SKY130, SG13G2 | sized on both kits (`designs/vdba_sky130.toml`, `designs/vdba_sg13g2.toml`); on both kits drawn, DRC, LVS, extraction and LEF judged by signoff and every bench run after extraction, SIGNOFF PASS on SKY130 |
 
 ### dtpair
 
@@ -195,9 +195,9 @@ The benches under `benches/` are plain ngspice decks. signoff supplies the model
 | follower | gain, peaking_db | w joined to n, 10 pF on z, least dVw/dVp over 5 mV windows of p = V(vcm) ± 25 mV, and the AC peak over its DC value |
 | startup | settle_mv | the same connection started from w at vdd and z at vss, distance of w from its rest after 20 ms |
 
-`signoff/vdba_KIT.toml` runs every bench at the 22 corners, and the offset and follower_gain_mc rows over 40 fixed-seed mismatch samples at the three offset corners. It also holds the plan's own rows: gm_at_vcm (70 to 250 nA/V), buffer_gain_at_vcm (at least 0.9), z_gain_at_vcm (stretch), z_capacitance (stretch, no limit), follower_gain (at least 0.9), follower_gain_mc (at least 0.9 in every sample), follower_peaking (at most 1 dB) and follower_startup (at most 10 mV). On SG13G2 the vdba cell has no layout yet (`layout = ""`), so signoff holds the schematic to every row in the item ROW/schematic, which gates CI, while the item ROW after extraction stays listed in signoff/pending. With no layout, drc, lvs, pex and lef of vdba have nothing to judge there, and the area row keeps the layout listed. On SKY130 every row is judged after extraction (see Layout of the VDBA).
+`signoff/vdba_KIT.toml` runs every bench at the 22 corners, and the offset and follower_gain_mc rows over 40 fixed-seed mismatch samples at the three offset corners. It also holds the plan's own rows: gm_at_vcm (70 to 250 nA/V), buffer_gain_at_vcm (at least 0.9), z_gain_at_vcm (stretch), z_capacitance (stretch, no limit), follower_gain (at least 0.9), follower_gain_mc (at least 0.9 in every sample), follower_peaking (at most 1 dB) and follower_startup (at most 10 mV). On both kits every row is judged after extraction (see Layout of the VDBA).
 
-The spec tables of the schematic, from `signoff sim` of every bench on SKY130 (22 corners, and the mismatch rows over 40 samples) and `signoff run signoff/vdba_sg13g2.toml` on this commit (worst corner and figure of each row):
+The spec tables of the schematic, from `signoff sim` of every bench on SKY130 (22 corners, and the mismatch rows over 40 samples) and on SG13G2 from `signoff sim` before its layout existed (worst corner and figure of each row):
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
@@ -222,12 +222,12 @@ The spec tables of the schematic, from `signoff sim` of every bench on SKY130 (2
 
 Every row is met on the schematic on both kits. The first SKY130 record missed follower_gain (0.737 at fs, 85 °C, 0.8 V) and gm_bandwidth (no pass band at three 0.5 V corners) there, and the tool had predicted both as met, because it took gm at balanced inputs, left the wells' current out of the follower's rest and left z's own admittance out of the bandwidth (see Predictions against the benches).
 
-The planted faults of the circuit, each a patch under `tests/faults/` that signoff applies to a copy of the project before it writes the netlist (and on SKY130 the layout) again:
+The planted faults of the circuit, each a patch under `tests/faults/` that signoff applies to a copy of the project before it writes the netlist and the layout again:
 
 | Fault | Fails | SKY130 | SG13G2 |
 |---|---|---|---|
-| the input pfet on n (pb, whose shift adds to the negative nominal offset on both kits) at three times its width, as three times its units on SG13G2 | spec:offset (SKY130 after extraction, SG13G2 on the schematic) | -31.4 mV after extraction (tt, 85 °C, 0.5 V), with the wide B units drawn in the pair | -41.9 mV (tt, 85 °C, 0.5 V) |
-| the bias mirror output (nbo) at four times its width | spec:supply_current | 191.1 nA after extraction (fs, 85 °C, 0.8 V) | 188.0 nA (ff, 85 °C, 0.8 V) |
+| the input pfet on n (pb, whose shift adds to the negative nominal offset on both kits) at three times its width, as three times its units on SG13G2 (drawn as three units at each B place of the pair) | spec:offset | -31.4 mV after extraction (tt, 85 °C, 0.5 V) | -41.7 mV after extraction (tt, 85 °C, 0.5 V) |
+| the bias mirror output (nbo) at four times its width | spec:supply_current | 191.1 nA after extraction (fs, 85 °C, 0.8 V) | 188.0 nA after extraction (ff, 85 °C, 0.8 V) |
 
 The DTMOS pair's gate current in the netlist at sf, 85 °C on SKY130 is 4.12 pA per unit against 4.27 pA from the junction law of the equation layer (-3.5%, `tests/test_netlist.py`). `tests/test_gm_prediction.py` compares the post script's gm error at tt, 27 °C, 0.5 V with the error computed from the csv's predicted gm and the gm bench's printed gm_nav.
 
@@ -258,7 +258,7 @@ A turned-over row has its gates below and its sources and drains above, so that 
 
 bm (the buffer's mirror node) and z are kept short and away from w. The layout is refused when either runs beside w on one metal for more than 5 um closer than 1 um; the layout of this commit has none of either. The drawn block is 105.65 um by 70.385 um, 7436 um² (`necova build sky130`), against 7242.2 um² from the sizing tool's estimate (+2.7%, `tests/test_vdba_layout.py` holds the two within 15%). `doc/vdba_sky130.png` shows the layout (drawn by `doc/picture.py`).
 
-`necova check wells sky130` (run by `make build`) reads the built GDS and netlist of dtpair and vdba and fails unless every pfet lies in one n-well island, an island holds the units of one device only (units that sit on the same nets, labelled or joined by metal, while every unit of the input pair keeps an island of its own), every DTMOS island's n-tap is on its own gate and every other island's on the body that the netlist gives it, and the p+ ring around the input pair is a closed polygon around every device gated by p or n. It found 19 DTMOS islands, 3 other islands and a closed ring in the VDBA of this commit.
+`necova check wells sky130` (run by `make build`) reads the built GDS and netlist of dtpair and vdba and fails unless every pfet lies in one n-well island, an island holds the units of one device only (units that sit on the same nets, labelled or joined by metal, while every unit of the input pair keeps an island of its own), every DTMOS island's n-tap is on its own gate and every other island's on the body that the netlist gives it, and the p+ ring around the input pair is a closed polygon around every device gated by p or n. It found 19 DTMOS islands, 3 other islands and a closed ring in the VDBA of this commit. On SG13G2 it reads Activ with and without pSD, inside and outside NWell, in place of SKY130's tap and implant layers.
 
 signoff judges drc (the kit's KLayout deck and Magic's full rules), lvs, pex with parasitics = "c" and lef of vdba, and runs every bench on the extracted netlist. Wire resistance is left out because it moved no figure: the follower bench at tt, 27 °C, 0.8 V and the gm bench at sf, -40 °C, 0.5 V gave the same figures to three digits on the "c" and "rc" extractions of the layout of commit 97f5400, and every extracted run was four times slower with "rc". The table is from `signoff run signoff/vdba_sky130.toml` (parasitics = "c") on the layout of this commit, after extraction, run in the working tree before the commit:
 
@@ -289,6 +289,62 @@ The layout faults, each a patch under `tests/faults/` that signoff applies to a 
 | the first A unit of the input pair moved to 1.0 um from its B neighbour, below nwell.2a (well_spacing) | drc |
 | the ring around the input pair cut by a 1.0 um gap with no contacts near it, clean in drc (ring_open) | `necova check wells sky130` |
 
+### SG13G2
+
+`necova build sg13g2` draws the VDBA from the same floorplan code and router, with the SG13G2 device drawings of `necova/layout/sg13g2.py` (`necova/layout/cells.py` picks a kit's drawings). The kit's layers and rules are in `necova/kits/sg13g2.py`, and `doc/sg13g2_layout.md` gives the facts of the kit's DRC and LVS that the drawings follow. Cont joins Activ and GatPoly to Metal1, which carries the ties inside a device, so the layers move up by one against SKY130:
+
+| Use | SKY130 | SG13G2 |
+|---|---|---|
+| ties inside a device | li | Metal1 |
+| device pads and the strips from them | met1 | Metal2 |
+| channel buses | met2 | Metal3 |
+| trunks across the rows | met3 | Metal4 |
+| Miller capacitor | cap_mim_m3_1 (met3 and met4) | cap_cmim (Metal5 and TopMetal1), reached from Metal4 |
+
+An nfet narrower than a contact (the 0.15 um bias and clamp units) gets an Activ tab at each source and drain column, clear of the gates by Gat.d. A DTMOS pfet's n-tap runs along the bottom of its Activ, contacted its whole length for LU.a, and joins the gate bar on Metal1 up the left end. A bulk-driven pfet has one tap under it, with a Metal2 body pad, and the drawing is refused when the tap cannot reach the whole device within LU.a. An nfet's substrate tie runs along its bottom, with each source column led down into it on Metal1. Every short pad and bus is drawn to the kit's area rules (M1.d, Mn.d). The routing layers and their rules are the kit's `Routing` record.
+
+The nanoampere nfets of the SG13G2 record are 80 um long, so their units stand two to a row, and the input pair sits in the row of the tall pfets (`FLOORPLAN_SG13G2`). The drawn block is 162.27 um by 57.37 um, 9309 um², against 7295 um² from the sizing tool's estimate (-21.6%, a listed miss in tests/misses). Placing the pair beside the thin OTA nfets gave 10822 um². `doc/vdba_sg13g2.png` shows the layout. `necova check wells sg13g2` finds 15 DTMOS islands, 3 other islands and a closed ring.
+
+`necova check ihp` (`necova/ihp.py`, run by `make build`) measures two groups of the kit's rules on the built GDS, because the kit's deck checks them more loosely than its rule text:
+
+| Rule | What is measured | Limit |
+|---|---|---|
+| LU.b | every point of N+ Activ in the p-well against the nearest substrate tie (p+ Activ in the p-well), by Euclidean distance | at most 20 um |
+| M1.e, M1.f | Metal1 beside Metal1 wider than 0.3 um over a run above 1 um, or wider than 10 um over a run above 10 um | 0.22 um, 0.6 um |
+| M2.e to M5.e, M2.f to M5.f | the same on Metal2 to Metal5, wider than 0.39 um | 0.24 um, 0.6 um |
+| TM2.bR | TopMetal2 wider than 5 um over a run above 50 um, outside IND | 5 um |
+
+The kit's deck grows the ties by an octagon for LU.b, which reaches up to 21.65 um, and its M1.e and Mn.e check is shielded, which misses two wide lines too close to each other (two 0.305 um Metal1 lines at 0.215 um passed the deck in a `klayout -b` run). On the block of this commit the farthest N+ Activ lies 1.33 um from a tie, and no metal stands near a wide run. `tests/test_ihp.py` holds each rule just inside and just past its limit, widths and runs either side of their thresholds, both orders of two violations, a hand calculation of each figure, and missing, garbled and cell-less GDS files.
+
+After extraction on SG13G2, from `signoff run signoff/vdba_sg13g2.toml` in the working tree before the commit:
+
+| Row | Limit | SG13G2 after extraction |
+|---|---|---|
+| supply_current | at most 80 nA | 51.7 nA (ff, 85 °C, 0.8 V) |
+| gm | 70 to 250 nA/V | 114.4 to 225.8 (ff, -40 °C, 0.8 V) |
+| gm_bandwidth | at least 1 kHz | 20.8 kHz (ss, 85 °C, 0.8 V) |
+| buffer_gain | at least 0.9 | 0.9955 (ff, 85 °C, 0.8 V) |
+| offset | mean ± 3σ within ±30 mV | -8.7 mV (tt, 85 °C, 0.5 V) |
+| area | at most 10000 um² | 9309 um² |
+| gm_at_vcm | 70 to 250 nA/V | 113.6 to 218.8 (ff, -40 °C, 0.8 V) |
+| buffer_gain_at_vcm | at least 0.9 | 0.9899 (ff, 85 °C, 0.5 V) |
+| follower_gain | at least 0.9 | 0.9202 (tt, 27 °C, 0.8 V) |
+| follower_gain_mc | at least 0.9, every sample | 0.9066 (tt, 27 °C, 0.8 V, sample 8) |
+| follower_peaking | at most 1 dB | 0 dB at every corner |
+| follower_startup | at most 10 mV | 0.71 mV (fs, 85 °C, 0.8 V) |
+| z_capacitance (stretch) | none | 0.159 to 0.250 pF |
+
+The SG13G2 kit holds no layout capacitance yet (its sizing still uses the 40 fF wiring allowance on z), and its record is the one sized before the layout. The layout faults on SG13G2:
+
+| Fault | Caught by |
+|---|---|
+| the Metal1 riser that ties pmd's n-tap to its gate left out (tie_open) | lvs |
+| the NWells of the first A and B units of the input pair joined (wells_merged, the SKY130 patch) | lvs |
+| the first A unit of the input pair moved to 1.2 um from its B neighbour, below NW.b1 (well_spacing) | drc, NW.b1 |
+| the ring around the input pair cut by a 1.0 um gap with no Cont or Via1 near it (ring_open) | `necova check wells sg13g2` |
+| nza's substrate tie left out, so its far end lies 21.2 um from the next tie (tie_removed) | `necova check ihp`, LU.b |
+| a 0.4 um wide Metal2 run of 2 um on vcm placed 0.21 um beside vcm's first strip (wide_metal) | `necova check ihp`, M2.e |
+
 ## Set-up and use
 
 A fresh machine needs these commands:
@@ -314,7 +370,7 @@ The locked specification is `signoff/vdba_sky130.limits.toml` and `signoff/vdba_
 | designs/ | committed design records, written by `necova size` |
 | benches/ | the ngspice benches that signoff runs, and the gm bench's post script |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| views/ | committed views (LEF) |
+| views/ | committed views (LEF) of both kits |
 | tests/ | pytest cases, tests/cases for inputs the project writes, tests/fixtures for files from elsewhere, tests/faults for the planted faults |
-| doc/ | design review table |
+| doc/ | design review table, the SG13G2 layout reference and pictures of both layouts |
 | .ci/run | the CI script |
