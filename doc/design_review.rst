@@ -364,8 +364,11 @@ runs after extraction. SG13G2 has no layout yet.
        the buses are packed by the left-edge rule and nets cross the rows
        on metal 3. ``necova check wells`` lets the units of one device share
        an island and fails one that holds two devices.
-     - The area row after layout; ``tests/test_vdba_layout.py`` (drawn area
-       against the sizing tool's estimate within 15%);
+     - The area row after layout on both kits (7436 um² on SKY130, 9309 um²
+       on SG13G2, whose 80 um nfets stand two to a row);
+       ``tests/test_vdba_layout.py`` (the SKY130 drawn area against the
+       sizing tool's estimate within 15%; on SG13G2 the estimate is 21.6%
+       under the drawn area, a listed miss in tests/misses);
        ``tests/test_wells.py`` (shared and mixed islands).
    * - DR34
      - The CI budget table assumed 4 s a run and 48 minutes on two cores,
@@ -377,7 +380,9 @@ runs after extraction. SG13G2 has no layout yet.
        extraction leaves out wire resistance, which moved no figure and made
        every extracted run four times slower.
      - The two-core CI time in the closing note of each issue: 2319 s on a
-       clean clone of the first packed layout.
+       clean clone of the first packed layout, and 2818 s once both kits'
+       layouts, their extracted benches and fourteen faults ran (commit
+       9ae723f).
    * - R2-1
      - With w fed back to n and p held at vcm, as in a VDBA filter, z and w
        rest at vcm, yet the gm and buffer_gain rows hold z at 0.25 V and

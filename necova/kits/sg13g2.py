@@ -174,6 +174,18 @@ VDBA_START = {
     "buffer_load_units": 8, "replica_copy_units": 3, "replica_sink_units": 1, "miller_pf": 0.3,
 }
 
+# the capacitance of the drawn VDBA on its inner nets in fF, from signoff's extraction ("c") of the layout of
+# commit 9ae723f, counted as on SKY130; Magic's IHP extraction gives the NWells no capacitance to the substrate
+LAYOUT_FF = (
+    ("z", "0", 52), ("z", "vg", 9),
+    ("w", "0", 17), ("w", "b1", 9), ("w", "vg", 7), ("w", "rs", 7), ("w", "bt", 5),
+    ("b1", "0", 42), ("b1", "bm", 4),
+    ("bm", "0", 66), ("bm", "vg", 2), ("bm", "rs", 1),
+    ("vg", "0", 11), ("vg", "bt", 2), ("vg", "rs", 1),
+    ("bt", "0", 31), ("bt", "rs", 1), ("rs", "0", 5),
+    ("da", "0", 34), ("db", "0", 34), ("da", "db", 30), ("pm", "0", 28),
+)
+
 # the ties inside a device are on Metal1, so its pads and the strips from them are on Metal2, the channel
 # buses on Metal3 and the trunks on Metal4
 ROUTING = Routing(
@@ -199,7 +211,9 @@ KIT = Kit(
     mim_model="cap_cmim",
     # a square at MIM.a's 1.14 um is 1.2996 um2 and fails MIM.f, so the least side on the grid is 1.145 um
     mim_min_side_um=1.145,
-    z_wiring_ff=40.0,
+    # z's wiring is in layout_ff, so no separate allowance
+    z_wiring_ff=0.0,
+    layout_ff=LAYOUT_FF,
     routing=ROUTING,
     lef_names={"met1": "Metal1", "met2": "Metal2", "met3": "Metal3", "met4": "Metal4", "met5": "Metal5",
                "topmet1": "TopMetal1"},

@@ -22,16 +22,6 @@ def even(kit, value):
     return -(-value // step) * step
 
 
-def via_stack(kit, shapes, centre_x, centre_y, cut, metals):
-    """A square cut at a point with each metal around it, enclosed on two opposite sides by the larger rule."""
-    size = kit.rule({"via": "V1.a", "via2": "Vn.a", "via3": "Vn.a", "via4": "Vn.a"}[cut])
-    half_size = size // 2
-    shapes.add(cut, centre_x - half_size, centre_y - half_size, centre_x + half_size, centre_y + half_size)
-    for metal, over in metals:
-        shapes.add(metal, centre_x - half_size - over, centre_y - half_size - over, centre_x + half_size + over,
-                   centre_y + half_size + over)
-
-
 def column_cuts(kit, bottom, top):
     """Cont rows over a source or drain from bottom to top, each Cnt.c inside."""
     return cuts(bottom, top, kit.rule("Cnt.a"), kit.rule("Cnt.b"), kit.rule("Cnt.c"))
@@ -219,7 +209,7 @@ def substrate_ring(kit, inner, net):
     Returns (shapes, Metal2 boxes)."""
     rule = kit.rule
     contact, via = rule("Cnt.a"), rule("V1.a")
-    band = even(kit, max(contact + 2 * rule("Cnt.c"), via + 2 * rule("V1.c1"), strip_width(kit)))
+    band = even(kit, max(contact + 2 * rule("Cnt.c"), via + 2 * rule("V1.c1"), wire_width(kit)))
     outer = inner.grown(band)
     sides = [Box(outer.left, outer.bottom, outer.right, inner.bottom), Box(outer.left, inner.top, outer.right, outer.top),
              Box(outer.left, inner.bottom, inner.left, inner.top), Box(inner.right, inner.bottom, outer.right, inner.top)]
@@ -232,10 +222,6 @@ def substrate_ring(kit, inner, net):
     for cut, size, space in (("cont", contact, rule("Cnt.b")), ("via", via, rule("V1.b"))):
         shapes += band_cuts(inner, outer, cut, size, space, (band - size) // 2)
     return shapes, metal
-
-
-def strip_width(kit):
-    return wire_width(kit)
 
 
 LANDINGS = ("met4",)

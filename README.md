@@ -107,7 +107,7 @@ Two predictions rest on the block's own connections rather than on balanced inpu
 - Follower slope. With w on n and p at the level, z rests where the OTA's current out of z and the wells' current into it cancel, with every mirror's copy error taken from the tables' V_DS points. The slope is read as the follower bench reads it, the least dVw/dVp over 5 mV windows of p = vcm ± 25 mV, each window solved at rest, with the OTA and buffer offsets added at p and w and vcm moved by its own 3σ. The report also prints how far apart the pair stands at rest and gm over the total DC conductance on z there (the OTA's outputs and every junction on z).
 - gm bandwidth. z's own admittance is the buffer's AC admittance at mid-rail, the OTA's two drains and the kit's layout capacitance. The current into 1 pF is gm times the OTA's mirror response times the share of the load, and the figure is read as the gm bench reads it: the first fall through 3 dB below gm after its peak, or no pass band. z's own capacitance at 10 kHz is printed at every corner. Where the current into 1 pF peaks near the line 3 dB below gm, a few fF on z take the pass band away, so the peak must stand at least 3% above that line (band_peak).
 
-The layout capacitance is `layout_ff` in the kit file: each inner net's capacitance to the substrate and to the nets that the buffer and the OTA hold still, and between two inner nets, in fF. On SKY130 it was read from signoff's extraction ("c") of the layout of commit 97f5400, and the buffer's deck holds it as capacitors while the OTA's poles add it on da, db and pm. That layout was larger than the present one, whose extraction gives z 27 fF against the 47 fF of the allowance, so the allowance errs high. SG13G2 has no layout yet and keeps a 40 fF wiring allowance on z. The buffer alone, with z driven from a source, may peak by at most 1 dB (buffer_peaking): the buffer of the second record peaked by 3.3 dB at tt, 27 °C, 0.8 V, which the follower inherited after extraction as a 1.22 dB peak.
+The layout capacitance is `layout_ff` in the kit file: each inner net's capacitance to the substrate and to the nets that the buffer and the OTA hold still, and between two inner nets, in fF. On SKY130 it was read from signoff's extraction ("c") of the layout of commit 97f5400, and the buffer's deck holds it as capacitors while the OTA's poles add it on da, db and pm. That layout was larger than the present one, whose extraction gives z 27 fF against the 47 fF of the allowance, so the allowance errs high. On SG13G2 it was read the same way from the extraction of the layout of commit 9ae723f, where Magic's IHP extraction gives the NWells no capacitance to the substrate. The SG13G2 record was sized with a 40 fF wiring allowance on z before its layout existed, and it meets every constraint with the layout capacitance too (band_peak 1.053 at ff, -40 °C, 0.8 V, buffer_peaking 0.37 dB). The buffer alone, with z driven from a source, may peak by at most 1 dB (buffer_peaking): the buffer of the second record peaked by 3.3 dB at tt, 27 °C, 0.8 V, which the follower inherited after extraction as a 1.22 dB peak.
 
 The search starts from the design in the kit file and takes each choice in turn: the tail units, the nfet loads and the pair (the most corners, then the widest band of input levels at which gm and the follower slope hold with the offsets), the pfet mirror (the least systematic offset that leaves its nfet feed the 3 U_T of the diode rule at every corner), and the reference's copy, replica, clamp and sink (the greatest margin of vcm inside its band less its 3σ). The full prediction then runs at every corner. The estimated drawn area is a hard constraint of at most 8000 um², which leaves the area row of 10000 um² room for the estimate's own error. The estimate sums one well island for each device, whose units share it (the input pair and its dummies keep one each), grows each by the kit's well enclosure and spacing, and multiplies the sum by a packing overhead of 1.6. The Miller capacitor sits above the transistors.
 
@@ -141,10 +141,10 @@ The figures below are from `make designs` on this commit. The constraints with t
 |---|---|---|---|
 | estimated drawn area | 7242.2 um² | 7295 um² | at most 8000 um² |
 | follower slope with 3σ offsets | 0.905 (ss, 85 °C, 0.8 V) | 0.921 (fs, 85 °C, 0.5 V) | at least 0.9 |
-| gm bandwidth with 1 pF on z | 12.7 kHz (sf, -40 °C, 0.5 V, z 0.199 pF) | 11.9 kHz (ss, 85 °C, 0.5 V, z 0.130 pF) | at least 1 kHz |
-| peak of the current into 1 pF over 3 dB below gm (band_peak) | 1.079 (ss, 85 °C, 0.8 V) | 1.067 (ff, -40 °C, 0.8 V) | at least 1.03 |
-| buffer bandwidth over the loop's crossover | 3.05 (ss, 85 °C, 0.8 V) | 3.13 (ff, -40 °C, 0.5 V) | at least 3 |
-| buffer's own peak | 0.06 dB (sf, -40 °C, 0.8 V) | 0 dB | at most 1 dB |
+| gm bandwidth with 1 pF on z | 12.7 kHz (sf, -40 °C, 0.5 V, z 0.199 pF) | 10.3 kHz (ss, 85 °C, 0.8 V, z 0.205 pF) | at least 1 kHz |
+| peak of the current into 1 pF over 3 dB below gm (band_peak) | 1.079 (ss, 85 °C, 0.8 V) | 1.053 (ff, -40 °C, 0.8 V) | at least 1.03 |
+| buffer bandwidth over the loop's crossover | 3.05 (ss, 85 °C, 0.8 V) | 3.43 (sf, -40 °C, 0.5 V) | at least 3 |
+| buffer's own peak | 0.06 dB (sf, -40 °C, 0.8 V) | 0.37 dB (ff, -40 °C, 0.8 V) | at most 1 dB |
 | gm with the bias chain's 3σ, greatest | 228.5 nA/V (fs, 85 °C, 0.8 V) | 244.6 nA/V (ff, -40 °C, 0.8 V) | at most 250 nA/V |
 | supply current with the bias chain's 3σ | 70.9 nA (fs, 85 °C, 0.8 V) | 55.3 nA (ff, 85 °C, 0.8 V) | at most 80 nA |
 | offset, \|mean\| + 3σ | 8.5 mV (tt, 27 °C, 0.8 V) | 5.7 mV (tt, 27 °C, 0.8 V) | at most 30 mV (aim 20 mV) |
@@ -334,7 +334,7 @@ After extraction on SG13G2, from `signoff run signoff/vdba_sg13g2.toml` in the w
 | follower_startup | at most 10 mV | 0.71 mV (fs, 85 °C, 0.8 V) |
 | z_capacitance (stretch) | none | 0.159 to 0.250 pF |
 
-The SG13G2 kit holds no layout capacitance yet (its sizing still uses the 40 fF wiring allowance on z), and its record is the one sized before the layout. The layout faults on SG13G2:
+The layout faults on SG13G2:
 
 | Fault | Caught by |
 |---|---|
