@@ -1,6 +1,6 @@
 from dataclasses import dataclass
-from importlib import import_module
 
+from . import dtmos, fingers, mim, ring, sg13g2
 from .placement import LayoutError
 
 
@@ -14,22 +14,14 @@ class Cells:
     mim_capacitor: object    # (kit, side_um, landing) -> MimCapacitor
 
 
-def sky130():
-    fingers, dtmos = import_module(".fingers", __package__), import_module(".dtmos", __package__)
-    ring, mim = import_module(".ring", __package__), import_module(".mim", __package__)
-    return Cells(fingers.fingers, dtmos.dtmos_unit, ring.substrate_ring, mim.mim_capacitor)
-
-
-def sg13g2():
-    drawings = import_module(".sg13g2", __package__)
-    return Cells(drawings.fingers, drawings.dtmos_unit, drawings.substrate_ring, drawings.mim_capacitor)
-
-
-FAMILIES = {"sky130": sky130, "sg13g2": sg13g2}
+FAMILIES = {
+    "sky130": Cells(fingers.fingers, dtmos.dtmos_unit, ring.substrate_ring, mim.mim_capacitor),
+    "sg13g2": Cells(sg13g2.fingers, sg13g2.dtmos_unit, sg13g2.substrate_ring, sg13g2.mim_capacitor),
+}
 
 
 def cells_for(kit):
     try:
-        return FAMILIES[kit.name]()
+        return FAMILIES[kit.name]
     except KeyError:
         raise LayoutError(f"no device drawings for the kit {kit.name}; known: {', '.join(FAMILIES)}") from None

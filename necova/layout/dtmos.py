@@ -93,6 +93,12 @@ def snap(value, grid=5):
     return value - value % grid
 
 
+def even(kit, value):
+    """value rounded up to a whole number of double grid steps, so that it halves on the grid."""
+    step = 2 * kit.grid_nm
+    return -(-value // step) * step
+
+
 def dtmos_unit(kit, width_um, length_um):
     """A pfet in its own n-well, the n-tap above the gate head tied to the gate (DTMOS)."""
     width, length = round(width_um * 1000), round(length_um * 1000)

@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from .dtmos import cuts
+from .dtmos import cuts, even
 from .placement import Box, LayoutError, Shape
 
 
@@ -43,13 +43,9 @@ def mim_capacitor(kit, side_um, landing="met2"):
     if landing not in LANDINGS:
         raise LayoutError(f"a MIM's pads land on {' or '.join(LANDINGS)}, not {landing!r}")
     side = mim_side(kit, side_um)
-    grid = kit.grid_nm
-
-    def even(value):
-        return -(-value // (2 * grid)) * 2 * grid
 
     via2, via3 = kit.rule("via2.1a"), kit.rule("via3.1")
-    pad = even(max(via2 + 2 * kit.rule("via2.5"), kit.rule("via.1a") + 2 * max(kit.rule("via.5a"), kit.rule("m2.5"))))
+    pad = even(kit, max(via2 + 2 * kit.rule("via2.5"), kit.rule("via.1a") + 2 * max(kit.rule("via.5a"), kit.rule("m2.5"))))
     inset = (pad - via2) // 2
     if inset < kit.rule("m3.4"):
         raise LayoutError("a metal 2 pad narrower than its met3 breaks m3.4")
@@ -75,10 +71,10 @@ def mim_capacitor(kit, side_um, landing="met2"):
         shapes += [Shape("via2", bottom_via), Shape("met2", bottom_pad)]
 
     # top plate on met4 out to a met3 island, which keeps the spacing of another bottom plate from the capm
-    strip = even(max(kit.rule("m4.1"), via3 + 2 * kit.rule("m4.3")))
-    island_width = even(max(kit.rule("m3.1"), via3 + 2 * kit.rule("via3.5")))
+    strip = even(kit, max(kit.rule("m4.1"), via3 + 2 * kit.rule("m4.3")))
+    island_width = even(kit, max(kit.rule("m3.1"), via3 + 2 * kit.rule("via3.5")))
     area = kit.rules["m3.6"].value_um * 1e6
-    island_length = max(pad + island_width, even(math.ceil(area / island_width)))
+    island_length = max(pad + island_width, even(kit, math.ceil(area / island_width)))
     gap = max(kit.rule("capm.11"), kit.rule("capm.2b") + kit.rule("capm.3"), kit.rule("m3.3d") + kit.rule("capm.3"))
     middle = top_plate.top - strip // 2
     island = Box(capm.left - gap - island_length, middle - island_width // 2, capm.left - gap, middle + island_width // 2)
@@ -99,5 +95,5 @@ def mim_capacitor(kit, side_um, landing="met2"):
     extent = shapes[0].box
     for shape in shapes[1:]:
         extent = extent.joined(shape.box)
-    margin = even(max(kit.rule("capm.2b"), kit.rule("m3.3d"), kit.rule("via3.2"), kit.rule("m2.2"))) // 2
+    margin = even(kit, max(kit.rule("capm.2b"), kit.rule("m3.3d"), kit.rule("via3.2"), kit.rule("m2.2"))) // 2
     return MimCapacitor(tuple(shapes), extent.grown(margin), top_pad, bottom_pad, capm)

@@ -1,7 +1,7 @@
 import math
 
 from ..circuit import Device
-from .dtmos import Shapes, Unit, cuts, half, wire_width
+from .dtmos import Shapes, Unit, cuts, even, half, snap, wire_width
 from .fingers import Fingers, body_kind, size_nm
 from .mim import MimCapacitor, mim_side
 from .placement import Box, LayoutError, Shape, enclosing
@@ -10,16 +10,6 @@ from .ring import band_cuts
 # half of each layer's spacing kept from a block's outline, so that two blocks whose outlines touch are clean
 SPACINGS = {"diff": "Act.b", "poly": "Gat.b", "cont": "Cnt.b", "met1": "M1.b", "via": "V1.b", "met2": "Mn.b",
             "psdm": "pSD.b", "nwell": "NW.b1"}
-
-
-def snap_down(kit, value):
-    return value - value % kit.grid_nm
-
-
-def even(kit, value):
-    """value rounded up to a whole number of double grid steps, so that it halves on the grid."""
-    step = 2 * kit.grid_nm
-    return -(-value // step) * step
 
 
 def column_cuts(kit, bottom, top):
@@ -66,7 +56,7 @@ def fingers(kit, device, count):
     metal_half = (via + 2 * via_over) // 2
     pads, centres = [], []
     for left in columns:
-        centre = snap_down(kit, left + side // 2)
+        centre = snap(left + side // 2, kit.grid_nm)
         centres.append(centre)
         cut_left = centre - contact // 2
         for bottom in rows:
@@ -76,7 +66,7 @@ def fingers(kit, device, count):
         column_bottom = min(rows[0] - rule("M1.c1"), via_y - via // 2 - via_end)
         # a short column is grown down to the Metal1 area rule
         least = math.ceil(kit.rules["M1.d"].value_um * 1e6 / (2 * metal_half))
-        column_bottom = min(column_bottom, snap_down(kit, column_top - least))
+        column_bottom = min(column_bottom, snap(column_top - least, kit.grid_nm))
         column = Box(centre - metal_half, column_bottom, centre + metal_half, column_top)
         add_box("met1", column)
         add("via", centre - via // 2, via_y - via // 2, centre + via // 2, via_y + via // 2)
@@ -94,7 +84,7 @@ def fingers(kit, device, count):
     head = contact + 2 * poly_over
     spans = []
     for left in gates:
-        centre = snap_down(kit, left + length // 2)
+        centre = snap(left + length // 2, kit.grid_nm)
         spans.append((min(left, centre - head // 2), max(left + length, centre + head // 2)))
         add("poly", left, diffusion_bottom - rule("Gat.c") if narrow else -rule("Gat.c"), left + length,
             contact_bottom + contact + poly_over)
@@ -104,7 +94,7 @@ def fingers(kit, device, count):
         add("cont", left, contact_bottom, left + contact, contact_bottom + contact)
     gate_y = contact_bottom + contact // 2
     gate_bar = Box(bar.left - rule("M1.c1"), gate_y - gate_metal // 2, bar.right + rule("M1.c1"), gate_y + gate_metal // 2)
-    middle = snap_down(kit, gates[count // 2] + length // 2)
+    middle = snap(gates[count // 2] + length // 2, kit.grid_nm)
     add("via", middle - via // 2, gate_y - via // 2, middle + via // 2, gate_y + via // 2)
     gate_pad = Box(middle - strip // 2, gate_y - via // 2 - rule("Mn.c1"), middle + strip // 2,
                    gate_y + via // 2 + rule("Mn.c1"))
@@ -117,7 +107,7 @@ def fingers(kit, device, count):
         below = rule("pSD.i") + rule("pSD.d1")
     else:
         below = rule("pSD.j") + rule("pSD.c1")
-    tap_top = snap_down(kit, diffusion_bottom - max(below, rule("Act.b")))
+    tap_top = snap(diffusion_bottom - max(below, rule("Act.b")), kit.grid_nm)
     tap_top = min(tap_top, -rule("Gat.c") - rule("Gat.d"))
     riser_right = centres[0] - metal_half - rule("M1.b")
     riser_left = riser_right - rule("M1.a")
@@ -133,9 +123,10 @@ def fingers(kit, device, count):
             raise LayoutError(f"{device.name}: {count} fingers reach beyond LU.a from one tap")
     else:
         pieces = [Box(tap_left, tap_top - band, total, tap_top)]
+    p_plus = [shape.box for shape in shapes if shape.layer == "diff"]
     tap_cuts = []
     for piece in pieces:
-        add_box("tap", piece)
+        add_box("diff", piece)
         tap_cuts += cuts(piece.left, piece.right, contact, contact_space, activ_over)
     for left in tap_cuts:
         add("cont", left, tap_cut_y, left + contact, tap_cut_y + contact)
@@ -146,7 +137,7 @@ def fingers(kit, device, count):
         metal1.append(Box(riser_left, tap_metal.bottom, riser_right, gate_bar.top))
         metal1[0] = Box(min(gate_bar.left, riser_left), gate_bar.bottom, gate_bar.right, gate_bar.top)
     elif pfet:
-        body_x = snap_down(kit, pads[0].left - rule("Mn.b") - strip // 2)
+        body_x = snap(pads[0].left - rule("Mn.b") - strip // 2, kit.grid_nm)
         body_y = tap_cut_y + contact // 2
         add("via", body_x - via // 2, body_y - via // 2, body_x + via // 2, body_y + via // 2)
         tap_metal = Box(min(tap_metal.left, body_x - via // 2 - via_end), tap_metal.bottom, tap_metal.right,
@@ -167,7 +158,6 @@ def fingers(kit, device, count):
         add_box("met1", box)
 
     # implants and wells
-    p_plus = [shape.box for shape in shapes if shape.layer == "diff"]
     if pfet:
         add_box("psdm", enclosing(p_plus).grown(rule("pSD.i")))
         well = enclosing(p_plus).grown(rule("NW.c")).joined(enclosing(pieces).grown(rule("NW.e")))
@@ -178,9 +168,6 @@ def fingers(kit, device, count):
     else:
         add_box("psdm", enclosing(pieces).grown(rule("pSD.c1")))
         outline = None
-    for piece in pieces:
-        add_box("diff", piece)
-    shapes[:] = [shape for shape in shapes if shape.layer != "tap"]
 
     drawn = list(shapes) + [Shape("met2", box) for box in metal2]
     margin_box = enclosing(shape.box for shape in drawn)
@@ -271,7 +258,7 @@ def mim_capacitor(kit, side_um, landing="met4"):
     trunk = kit.rule(routing.trunk_via_size) + 2 * kit.rule(routing.trunk_via_enclosures[1])
     apart = 2 * kit.rule(routing.trunk_space) + 3 * trunk // 2 + 2 * kit.grid_nm
     gap = even(kit, max(rule("Mn.f"), apart + pad - island_side // 2))
-    middle = snap_down(kit, top_plate.top - strap // 2)
+    middle = snap(top_plate.top - strap // 2, kit.grid_nm)
     island = add("met5", plate.left - gap - island_side, middle - island_side // 2, plate.left - gap,
                  middle + island_side // 2)
     centre_x, centre_y = (island.left + island.right) // 2, middle
