@@ -10,9 +10,9 @@ ep p 0 vcm 0 1
 en n 0 vcm 0 1
 
 .control
-dc vz -0.01 0.01 0.001
-let last = length(v(w)) - 1
-let gain = (v(w)[last] - v(w)[0]) / 0.02
+* the two ends of mid-rail +- 10 mV
+dc vz -0.01 0.01 0.02
+let gain = (v(w)[1] - v(w)[0]) / 0.02
 print gain
 .endc
 .end

@@ -12,12 +12,12 @@ ep p 0 vcm 0 1
 en n 0 vcm 0 1
 
 .control
-dc vsh -0.025 0.025 0.001
-let span = 5
-let index = 0
+* one 5 mV window between each two points
+dc vsh -0.025 0.025 0.005
 let gain = 1e9
-while index + span < length(v(w))
-  let slope = (v(w)[index + span] - v(w)[index]) / (v(z)[index + span] - v(z)[index])
+let index = 0
+while index < length(v(w)) - 1
+  let slope = (v(w)[index + 1] - v(w)[index]) / (v(z)[index + 1] - v(z)[index])
   if slope < gain
     let gain = slope
   end

@@ -9,12 +9,12 @@ vsh sh 0 0 ac 1
 bp p 0 v = v(vcm) + v(sh)
 
 .control
-dc vsh -0.025 0.025 0.001
-let span = 5
-let index = 0
+* one 5 mV window between each two points
+dc vsh -0.025 0.025 0.005
 let gain = 1e9
-while index + span < length(v(w))
-  let slope = (v(w)[index + span] - v(w)[index]) / (v(p)[index + span] - v(p)[index])
+let index = 0
+while index < length(v(w)) - 1
+  let slope = (v(w)[index + 1] - v(w)[index]) / (v(p)[index + 1] - v(p)[index])
   if slope < gain
     let gain = slope
   end
@@ -22,7 +22,6 @@ while index + span < length(v(w))
 end
 print gain
 
-alter vsh dc = 0
 ac dec 20 0.1 1meg
 let magnitude = mag(v(w))
 let peaking_db = 20 * log10(vecmax(magnitude) / magnitude[0])

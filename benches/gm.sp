@@ -15,35 +15,12 @@ bp p 0 v = v(vcm) + v(d) / 2
 bn n 0 v = v(vcm) - v(d) / 2
 
 .control
-dc vd -0.2 0.2 0.002
-let g = deriv(i(vz))
-let middle = 100
-let gm_nav = g[middle] * 1e9
+* gm at the balance point from the small-signal current at 1 nHz, where lz is 6.3 kohm against z's
+* gigaohms and the 1 pF is open
+ac lin 1 1e-9 1e-9
+let gm_nav = real(i(vz)) * 1e9
 print gm_nav
 set gm_value = "$&gm_nav"
-
-* widest run around zero with g within 10% of its peak
-let floor = 0.9 * vecmax(g)
-let low = middle
-while low > 0
-  if g[low - 1] < floor
-    break
-  end
-  let low = low - 1
-end
-let high = middle
-while high < length(g) - 1
-  if g[high + 1] < floor
-    break
-  end
-  let high = high + 1
-end
-if g[middle] < floor
-  let range_mv = 0
-else
-  let range_mv = (high - low) * 2
-end
-print range_mv
 
 * the first fall of the current into 1 pF through 3 dB below gm after its peak; where the current never comes
 * within 3 dB of gm there is no pass band and no gm_bw_hz is printed (the configuration's may_fail)
@@ -81,5 +58,79 @@ let omega = 2 * pi * real(frequency)
 let admittance = j(omega * 1e-12) * (1 - v(z)) / v(z)
 let z_capacitance_pf = imag(admittance) / omega * 1e12
 print z_capacitance_pf
+* dIz/dVd in 5 mV steps. Each step's slope is the mean of dIz/dVd over the step, so the curvature term
+* h^2 g''/24 is taken off before the peak and the 10% crossings are interpolated. The default tolerances
+* leave about 1 pA in each current, a few tenths of a percent of a step's slope, so the sweep, which runs
+* last, tightens them.
+option reltol=1e-5 abstol=1e-14
+dc vd -0.06 0.06 0.005
+let volts = v(d)
+let current = i(vz)
+let count = length(current) - 1
+let middle = vector(count)
+let mean = vector(count)
+let index = 0
+while index < count
+  let middle[index] = (volts[index] + volts[index + 1]) / 2
+  let mean[index] = (current[index + 1] - current[index]) / (volts[index + 1] - volts[index])
+  let index = index + 1
+end
+let g = mean
+let index = 1
+while index < count - 1
+  let g[index] = mean[index] - (mean[index + 1] - 2 * mean[index] + mean[index - 1]) / 24
+  let index = index + 1
+end
+
+* peak through a parabola on the greatest step and its neighbours
+let top = 1
+let index = 1
+while index < count - 1
+  if g[index] > g[top]
+    let top = index
+  end
+  let index = index + 1
+end
+let bend = g[top + 1] - 2 * g[top] + g[top - 1]
+let peak = g[top]
+if bend < 0
+  let peak = g[top] - (g[top + 1] - g[top - 1]) ^ 2 / (8 * bend)
+end
+let floor = 0.9 * peak
+
+* the steps either side of vd = 0, and g there
+let right = count / 2
+let left = right - 1
+let centre = (g[left] + g[right]) / 2
+
+* widest run around zero with g within 10% of its peak, its ends interpolated; a run that reaches the end
+* of the sweep prints no range_mv
+let low = left
+while low > 0
+  if g[low - 1] < floor
+    break
+  end
+  let low = low - 1
+end
+let high = right
+while high < count - 1
+  if g[high + 1] < floor
+    break
+  end
+  let high = high + 1
+end
+if centre < floor
+  let range_mv = 0
+  print range_mv
+else
+  if low > 0 and high < count - 1
+    let start = middle[low] - (g[low] - floor) / (g[low] - g[low - 1]) * (middle[low] - middle[low - 1])
+    let finish = middle[high] + (g[high] - floor) / (g[high] - g[high + 1]) * (middle[high + 1] - middle[high])
+    let range_mv = (finish - start) * 1e3
+    print range_mv
+  else
+    echo "no range: the run within 10% of the peak reaches the end of the sweep"
+  end
+end
 .endc
 .end

@@ -8,14 +8,16 @@ three sides: ordinary operation, limits and mode changes, and budgets. The
 review worked from the requirements and the plan alone, by reading and hand
 calculation. Several findings were then checked with ngspice runs recorded in
 the review, and the figures quoted from those runs were not repeated for this
-table. The findings DR1 to DR10 of the first round and DR11 to DR24 of the
+table. The findings DR1 to DR10 of the first round and DR11 to DR45 of the
 later rounds are listed below with the fix now in the plan. A second review
 added case R2-1, which concerns the level at which z and w rest in feedback.
-The DTMOS input pair cell (dtpair) on SKY130, the gm/ID tables of both kits,
-the equation layer, the sizing tool with both design records, the VDBA's
-netlists and its benches are built, and signoff runs the benches on the
-schematic at every corner. On SKY130 the whole VDBA is laid out and every bench
-runs after extraction. SG13G2 has no layout yet.
+The DTMOS input pair cell (dtpair), the gm/ID tables of both kits, the equation
+layer, the sizing tool with both design records, the VDBA's netlists and its
+benches are built. On both kits the whole VDBA is laid out, signoff runs every
+bench after R-C extraction at every corner, and both configurations end
+SIGNOFF PASS. The findings DR36 to DR45 concern the nanoampere reference, the
+views and the input range, which are not built yet, so their last column names
+the test or run that will cover each.
 
 .. list-table::
    :header-rows: 1
@@ -383,6 +385,121 @@ runs after extraction. SG13G2 has no layout yet.
        clean clone of the first packed layout, and 2818 s once both kits'
        layouts, their extracted benches and fourteen faults ran (commit
        9ae723f).
+   * - DR36
+     - The VDBA's own DTMOS bias mirrors copy with a ratio that moves with
+       temperature: a 4/2 diode at 10 nA, 0.5 V, copied at V_SD = 0.25 V,
+       copies 1.089 times in fs at 27 °C and 1.573 times at 85 °C, against
+       1.008 and 1.064 in tt. That alone moves gm by about +44% in fs, which
+       no slope of the reference's current can cancel at every process.
+     - high
+     - The sizing tool predicts gm_temperature at every corner with the V_DS
+       term of every mirror in both blocks and holds it as a hard
+       constraint, so the bias mirrors keep their ratio within a few percent
+       from -40 to 85 °C.
+     - Not built. gm_temperature at every corner of both ptat
+       configurations, and the reference study's split of the drift between
+       the reference and the VDBA's mirrors.
+   * - DR37
+     - In signoff's SKY130 library (libs.tech/combined) the high-resistance
+       poly has no temperature coefficient that ngspice applies: 315.4 kohm
+       per 100 um of 0.69 um line at -40, 27 and 85 °C, against 322, 290 and
+       268 kohm in libs.tech/ngspice. Every signoff run would see an exact
+       PTAT current.
+     - high
+     - A pytest case measures the resistor's R(T) in both libraries; the
+       sizing tool applies the kit's coefficients; an own bench on the same
+       netlists carries the coefficients on the instance, fails CI when a
+       locked row misses, and a row that only signoff's flat figure fails is
+       pending with a 'tool:' reason.
+     - Not built. The resistor pytest case (a listed miss while the library
+       stays flat) and the own bench of the ptat configuration on SKY130.
+   * - DR38
+     - The 22 corners keep the resistors typical, while the bias current now
+       goes as 1/R and the kits move the sheet resistance by ±15% (SKY130)
+       and from 1020 to 1700 ohm per square (SG13G2). In fs at 85 °C, 0.8 V
+       with low R the supply would reach 73 to 79 nA.
+     - high
+     - The locked ptat corners put the resistors low at the fast corners and
+       high at the slow ones; the sizing tool holds the VDBA's rows with the
+       reference's spread and 3σ; reference_current is held to 8.5 to
+       11.5 nA at the typical corners.
+     - Not built. The rows of both ptat configurations, and 40 samples of
+       the fed VDBA in the crossing runs.
+   * - DR39
+     - signoff's values hold the spec rows only, so z's capacitance, w's
+       output resistance, the buffer's offset and the follower's resting
+       offset, which the Verilog-A model needs, are printed nowhere. A pole
+       placed at gm_bw_hz with 0.3 pF also on z gives 0.43 times the
+       block's bandwidth.
+     - medium
+     - Stretch rows print every parameter at every corner, the generator
+       fits the pole so that the model's own gm bench returns gm_bw_hz with
+       z's capacitance in place, and the model is judged on figures it does
+       not copy.
+     - Not built. The model's comparison table against the extracted block.
+   * - DR40
+     - With the reference's start-up path removed, zero current is a valid
+       operating point; a rest found there makes the start-up figure 0/0,
+       the run is voided and the fault goes uncaught.
+     - medium
+     - The rest comes from an operating point with a nodeset on the working
+       state, and the figure is 100 when the output after 20 ms is below a
+       tenth of the rest.
+     - Not built. The reference's start-up fault, and the start-up bench's
+       cases for a run that ends at zero and one that ends at rest.
+   * - DR41
+     - The offset_width patch triples one input device; in a doublet that is
+       one pair's n side only, the shift halves (-11.4 mV on SKY130 at tt,
+       85 °C, 0.5 V) and the faulted block stays inside ±30 mV.
+     - high
+     - In a stage of several pairs the patch triples every unit whose gate
+       is n, in every pair; the sizing tool prints the faulted mean and 3σ.
+     - Not built. The offset_width fault on both kits once the input stage
+       has several pairs.
+   * - DR42
+     - A SKY130 doublet drawn as W = 20 against W = 5 (L = 2) reads only
+       46 mV of range at tt, -40 °C, 0.8 V, while four 5/2 units against one
+       read 88 mV, because the binned models do not scale with width.
+     - high
+     - K is a ratio of counts of one grid unit, never of drawn widths, and
+       the sizing tool takes each pair's shift from that unit's tables at
+       every corner.
+     - Not built. The predicted range against the gm bench at tt, 27 °C and
+       tt, -40 °C, 0.8 V on both kits.
+   * - DR43
+     - A doublet lowers gm for each unit of tail current, so the follower's
+       loop gain falls: on SKY130 in fs at 85 °C, 0.8 V the slope drops from
+       0.913 to 0.875 on today's tail, and 1.4 times the tail puts the
+       supply at 77.7 nA.
+     - high
+     - The follower slope sets the doublet's tail current and the supply
+       row caps it; on SKY130 the hot-fast copy error or z's conductance is
+       reduced first.
+     - Not built. follower_gain, follower_gain_mc and supply_current after
+       extraction with the new input stage.
+   * - DR44
+     - The plan's triplet figure (5.8 times the range) was wrong; the best
+       triplet gives 4.22 times with gm 0.45 times, and on SG13G2 it would
+       add about 2150 um² to the block.
+     - medium
+     - The plan gives the corrected figures and keeps the triplet out of the
+       candidates.
+     - Not built. The input-stage study's table in this review.
+   * - DR45
+     - The gm bench counted whole 2 mV steps of dIz/dVd and could lose up to
+       4 mV of range: SG13G2's 24 mV is a 26.8 mV curve at 0.25 mV steps.
+     - medium
+     - The gm bench sweeps in 5 mV steps, takes the curvature term off each
+       step's mean slope and interpolates the peak and both 10% crossings;
+       a run that reaches the end of the sweep prints no range. SG13G2's
+       input stage is to be sized with K below about 5.3.
+     - ``tests/test_bench_forms.py``: a sech² curve of a stand-in block
+       against 1.31 n U_T within 1% (43.96 against 44.04 mV), the peak 9 mV
+       off centre in both senses, the centre at 0.914 and 0.894 of the
+       peak, a run cut by the sweep's end, and the SKY130 schematic at tt,
+       27 °C, 0.5 V against the earlier count on 0.1 mV steps (53.01
+       against 53.1 mV). The predicted range against the bench comes with
+       the new input stage.
    * - R2-1
      - With w fed back to n and p held at vcm, as in a VDBA filter, z and w
        rest at vcm, yet the gm and buffer_gain rows hold z at 0.25 V and

@@ -8,8 +8,8 @@ One typed object describes each cell. Frozen dataclasses in `necova/circuit.py` 
 
 | Cell | Kit | State |
 |---|---|---|
-| dtpair | SKY130, SG13G2 | drawn, DRC, LVS, extraction and LEF judged by signoff |
-| vdba | SKY130, SG13G2 | sized on both kits (`designs/vdba_sky130.toml`, `designs/vdba_sg13g2.toml`); on both kits drawn, DRC, LVS, extraction and LEF judged by signoff and every bench run after extraction, SIGNOFF PASS on SKY130 |
+| dtpair | SKY130, SG13G2 | drawn, DRC, LVS, R-C extraction and LEF judged by signoff |
+| vdba | SKY130, SG13G2 | sized on both kits (`designs/vdba_sky130.toml`, `designs/vdba_sg13g2.toml`); on both kits drawn, DRC, LVS, R-C extraction and LEF judged by signoff, every bench run after extraction, and SIGNOFF PASS |
 
 ### dtpair
 
@@ -185,15 +185,34 @@ The benches under `benches/` are plain ngspice decks. signoff supplies the model
 | Bench | Figures | Connection |
 |---|---|---|
 | supply | idd_na | inputs at vcm, z at mid-rail |
-| gm | gm_nav, range_mv, gm_bw_hz, z_capacitance_pf, gm_pred_error_pct | differential input around vcm, z held at mid-rail by 1e12 H for DC and loaded by 1 pF; gm_bw_hz is the first fall of the current into 1 pF through 3 dB below gm_nav after its peak; z_capacitance_pf is z's own capacitance at 10 kHz, from a second AC run that drives the 1 pF from its far end with the input's AC off; the post script `benches/gm_prediction.py` compares gm_nav with the record's csv at the same corner, and where the csv is missing or lacks the corner it prints no gm_pred_error_pct and leaves the bench's other figures standing |
-| buffer | gain | dVw/dVz at mid-rail |
-| offset | offset_mv | Vp - Vn at which the z current is zero, n at vcm, z at mid-rail |
+| gm | gm_nav, range_mv, gm_bw_hz, z_capacitance_pf, gm_pred_error_pct | differential input around vcm, z held at mid-rail by 1e12 H for DC and loaded by 1 pF; gm_nav is the small-signal z current at 1 nHz at balance; range_mv comes from a sweep of Vp - Vn over ±60 mV in 5 mV steps, whose mean slopes lose their curvature term h² g''/24 before the peak and both 10% crossings are interpolated, and a run within 10% of the peak that reaches the end of the sweep prints no range_mv; gm_bw_hz is the first fall of the current into 1 pF through 3 dB below gm_nav after its peak; z_capacitance_pf is z's own capacitance at 10 kHz, from a second AC run that drives the 1 pF from its far end with the input's AC off; the post script `benches/gm_prediction.py` compares gm_nav with the record's csv at the same corner, and where the csv is missing or lacks the corner it prints no gm_pred_error_pct and leaves the bench's other figures standing |
+| buffer | gain | dVw/dVz between the two ends of mid-rail ± 10 mV |
+| offset | offset_mv | Vp - Vn at which the z current is zero, n at vcm, z at mid-rail, found by secant steps from ±5 mV until a step moves by less than 1 uV; a current that keeps its sign out to ±0.2 V, or no zero after 20 steps, prints no offset_mv |
 | psrr | psrr_db | gm over the z current per volt of vdd ripple at 10 Hz |
 | noise | noise_uvrms | input-referred noise from 1 Hz to 10 kHz |
 | gm_vcm | gm_nav, z_gain | gm and gm over dIz/dVz with z held at V(vcm) - 25, 0 and +25 mV |
-| buffer_vcm | gain | least dVw/dVz over V(vcm) ± 25 mV |
-| follower | gain, peaking_db | w joined to n, 10 pF on z, least dVw/dVp over 5 mV windows of p = V(vcm) ± 25 mV, and the AC peak over its DC value |
+| buffer_vcm | gain | least dVw/dVz over the ten 5 mV steps of V(vcm) ± 25 mV |
+| follower | gain, peaking_db | w joined to n, 10 pF on z, least dVw/dVp over the ten 5 mV steps of p = V(vcm) ± 25 mV, and the AC peak over its DC value |
 | startup | settle_mv | the same connection started from w at vdd and z at vss, distance of w from its rest after 20 ms |
+
+The benches reach their figures in few solves, because every DC point costs much more on the extracted netlist than on the schematic. Magic extracts about a third of the SKY130 fingers with source and drain exchanged against the schematic, and under signoff's ngspice settings (`ngbehavior=hsa`) most DC points after the first then need gmin stepping, about 0.4 s each with R-C extraction. The same netlist with those 33 devices turned back converged with no stepping (ngspice runs at tt, 27 °C, 0.5 V). The offset bench therefore finds its zero by secant steps instead of a 121-point sweep, the gm bench takes gm_nav from one small-signal point and the range from 25 points, and the follower and buffer_vcm benches take their slopes from 11 points.
+
+`tests/test_bench_forms.py` runs each rewritten bench and its earlier form (`tests/cases/benches_before/`) on the SKY130 schematic at tt, 27 °C, 0.5 V:
+
+| Figure | Earlier form | Now | Limit |
+|---|---|---|---|
+| offset.offset_mv | -0.0209 mV | -0.0211 mV | 0.2 mV |
+| offset.offset_mv, n 12 mV up | 11.9469 mV | 11.9419 mV | 0.2 mV |
+| gm.gm_nav | 120.724 nA/V | 120.676 nA/V | 1% |
+| gm.gm_bw_hz | 22416 Hz | 22440 Hz | 1% |
+| gm.z_capacitance_pf | 0.12204 pF | 0.12204 pF | 1% |
+| gm.range_mv | 52.0 mV on 2 mV steps, 53.1 mV on 0.1 mV steps | 53.01 mV | 1% of the 0.1 mV count |
+| follower.gain | 0.991212 | 0.991154 | 1% |
+| follower.peaking_db | 0 dB | 0 dB | 1% |
+| buffer.gain | 1.00050 | 1.00052 | 1% |
+| buffer_vcm.gain | 1.00019 | 1.00019 | 1% |
+
+The same file runs the gm and offset benches on a stand-in block of ideal elements whose z current is I0 tanh((Vp - Vn - shift)/a): the range of a sech² curve against 1.31 n U_T (43.96 against 44.04 mV for n = 1.3), the peak 9 mV off centre in both senses, two pairs whose centre stands at 0.914 and at 0.894 of the peak (86.6 mV and 0), a curve still within 10% at the sweep's ends (no range_mv), the offset at ±25 mV and 0.4 mV, and a z current that never crosses zero (no offset_mv).
 
 `signoff/vdba_KIT.toml` runs every bench at the 22 corners, and the offset and follower_gain_mc rows over 40 fixed-seed mismatch samples at the three offset corners. It also holds the plan's own rows: gm_at_vcm (70 to 250 nA/V), buffer_gain_at_vcm (at least 0.9), z_gain_at_vcm (stretch), z_capacitance (stretch, no limit), follower_gain (at least 0.9), follower_gain_mc (at least 0.9 in every sample), follower_peaking (at most 1 dB) and follower_startup (at most 10 mV). On both kits every row is judged after extraction (see Layout of the VDBA).
 
@@ -260,23 +279,41 @@ bm (the buffer's mirror node) and z are kept short and away from w. The layout i
 
 `necova check wells sky130` (run by `make build`) reads the built GDS and netlist of dtpair and vdba and fails unless every pfet lies in one n-well island, an island holds the units of one device only (units that sit on the same nets, labelled or joined by metal, while every unit of the input pair keeps an island of its own), every DTMOS island's n-tap is on its own gate and every other island's on the body that the netlist gives it, and the p+ ring around the input pair is a closed polygon around every device gated by p or n. It found 19 DTMOS islands, 3 other islands and a closed ring in the VDBA of this commit. On SG13G2 it reads Activ with and without pSD, inside and outside NWell, in place of SKY130's tap and implant layers.
 
-signoff judges drc (the kit's KLayout deck and Magic's full rules), lvs, pex with parasitics = "c" and lef of vdba, and runs every bench on the extracted netlist. Wire resistance is left out because it moved no figure: the follower bench at tt, 27 °C, 0.8 V and the gm bench at sf, -40 °C, 0.5 V gave the same figures to three digits on the "c" and "rc" extractions of the layout of commit 97f5400, and every extracted run was four times slower with "rc". The table is from `signoff run signoff/vdba_sky130.toml` (parasitics = "c") on the layout of this commit, after extraction, run in the working tree before the commit:
+signoff judges drc (the kit's KLayout deck and Magic's full rules), lvs, pex with parasitics = "rc" on dtpair and vdba, and lef, and runs every bench on the R-C netlist. The table is from `signoff run signoff/vdba_sky130.toml` on the layout of this commit, run in the working tree before the commit:
 
 | Row | Limit | SKY130 after extraction |
 |---|---|---|
 | supply_current | at most 80 nA | 64.7 nA (fs, 85 °C, 0.8 V) |
-| gm | 70 to 250 nA/V | 96.2 (sf, -40 °C, 0.5 V) to 210.9 |
+| gm | 70 to 250 nA/V | 96.3 (sf, -40 °C, 0.5 V) to 210.9 |
 | gm_bandwidth | at least 1 kHz | 14.5 kHz (sf, -40 °C, 0.5 V) |
 | buffer_gain | at least 0.9 | 0.9986 (sf, 85 °C, 0.8 V) |
 | offset | mean ± 3σ within ±30 mV | -9.1 mV (tt, 27 °C, 0.8 V) |
 | area | at most 10000 um² | 7436 um² |
-| gm_at_vcm | 70 to 250 nA/V | 94.2 (sf, -40 °C, 0.5 V) to 210.7 |
+| gm_at_vcm | 70 to 250 nA/V | 94.2 (sf, -40 °C, 0.5 V) to 211.1 |
 | buffer_gain_at_vcm | at least 0.9 | 0.9989 (sf, 85 °C, 0.8 V) |
-| follower_gain | at least 0.9 | 0.9224 (fs, 85 °C, 0.8 V) |
-| follower_gain_mc | at least 0.9, every sample | 0.9532 (tt, 27 °C, 0.8 V, sample 1) |
+| follower_gain | at least 0.9 | 0.9219 (fs, 85 °C, 0.8 V) |
+| follower_gain_mc | at least 0.9, every sample | 0.9531 (tt, 27 °C, 0.8 V, sample 1) |
 | follower_peaking | at most 1 dB | 0 dB at every corner |
-| follower_startup | at most 10 mV | 0.13 mV (ff, -40 °C, 0.5 V) |
+| follower_startup | at most 10 mV | 0.17 mV (ff, -40 °C, 0.8 V) |
+| input_range (stretch) | at least 80 mV | missed: 38.4 mV (sf, -40 °C, 0.8 V) |
 | z_capacitance (stretch) | none | 0.136 to 0.199 pF |
+
+Wire resistance moves no figure of the block, because its currents are nanoamperes. Magic's R-C netlist of the SKY130 VDBA holds 2031 resistors and 476 capacitors against 121 capacitors with capacitance alone, and SG13G2's 554 resistors and 501 capacitors against 130. Each bench run once at tt, 27 °C, 0.8 V on both SKY130 netlists, with signoff's start-up file and one thread (the earlier forms are those of `tests/cases/benches_before/`):
+
+| Bench | Figure | "c" | "rc" | Run on "c" | Run on "rc" | Earlier form on "rc" |
+|---|---|---|---|---|---|---|
+| supply | idd_na | 42.891 nA | 42.891 nA | 0.5 s | 0.9 s | |
+| gm | gm_nav, gm_bw_hz | 171.847 nA/V, 24432 Hz | 171.845 nA/V, 24432 Hz | 1.1 s | 2.7 s | 20.5 s |
+| buffer | gain | 1.000497 | 1.000498 | 0.6 s | 0.7 s | 1.5 s |
+| offset | offset_mv | -1.3025 mV | -1.3024 mV | 0.6 s | 0.7 s | 11.9 s |
+| psrr | psrr_db | 37.797 dB | 37.797 dB | 0.6 s | 0.9 s | |
+| noise | noise_uvrms | 81.224 uV | 81.225 uV | 0.5 s | 0.7 s | |
+| gm_vcm | gm_nav at vcm | 171.347 nA/V | 171.345 nA/V | 0.7 s | 4.9 s | |
+| buffer_vcm | gain | 1.000253 | 1.000219 | 0.6 s | 3.2 s | 10.7 s |
+| follower | gain | 0.964977 | 0.964958 | 1.3 s | 5.8 s | 20.8 s |
+| startup | settle_mv | 0.010 mV | 0.001 mV | 0.7 s | 1.4 s | |
+
+On SG13G2 at the same corner gm_nav is 175.563 against 175.570 nA/V, the follower slope 0.9199 against 0.9203 and the offset -1.8123 against -1.8122 mV. Only the start-up figure, a distance from rest of a few microvolts to a few hundredths of a millivolt on either netlist, differs by more than 0.01%.
 
 Every row is met after extraction. The second record missed two, each at one corner: no pass band at sf, -40 °C, 0.5 V, where z held 0.336 pF of its own, and a 1.22 dB follower peak at tt, 27 °C, 0.8 V. ngspice runs of the follower deck at that corner, 100 points a decade, showed why: a dip near 4.5 kHz and a resonance near 7.5 kHz, which reached 0.91 of the DC gain on the schematic and 1.13 after extraction. The sizing tool's model of the buffer alone, z driven from a source, peaked by 3.3 dB there. The third record halves the bulk-driven gate on z and w and the output stage's gate on b1 (see Sizing), and the follower's response at that corner is flat after extraction.
 
@@ -316,22 +353,23 @@ The nanoampere nfets of the SG13G2 record are 80 um long, so their units stand t
 
 The kit's deck grows the ties by an octagon for LU.b, which reaches up to 21.65 um, and its M1.e and Mn.e check is shielded, which misses two wide lines too close to each other (two 0.305 um Metal1 lines at 0.215 um passed the deck in a `klayout -b` run). On the block of this commit the farthest N+ Activ lies 1.33 um from a tie, and no metal stands near a wide run. `tests/test_ihp.py` holds each rule just inside and just past its limit, widths and runs either side of their thresholds, both orders of two violations, a hand calculation of each figure, and missing, garbled and cell-less GDS files.
 
-After extraction on SG13G2, from `signoff run signoff/vdba_sg13g2.toml` in the working tree before the commit:
+After R-C extraction on SG13G2, from `signoff run signoff/vdba_sg13g2.toml` in the working tree before the commit:
 
 | Row | Limit | SG13G2 after extraction |
 |---|---|---|
 | supply_current | at most 80 nA | 51.7 nA (ff, 85 °C, 0.8 V) |
-| gm | 70 to 250 nA/V | 114.4 to 225.8 (ff, -40 °C, 0.8 V) |
-| gm_bandwidth | at least 1 kHz | 20.8 kHz (ss, 85 °C, 0.8 V) |
-| buffer_gain | at least 0.9 | 0.9955 (ff, 85 °C, 0.8 V) |
+| gm | 70 to 250 nA/V | 114.3 to 225.7 (ff, -40 °C, 0.8 V) |
+| gm_bandwidth | at least 1 kHz | 20.9 kHz (ss, 85 °C, 0.8 V) |
+| buffer_gain | at least 0.9 | 0.9954 (ff, 85 °C, 0.8 V) |
 | offset | mean ± 3σ within ±30 mV | -8.7 mV (tt, 85 °C, 0.5 V) |
 | area | at most 10000 um² | 9309 um² |
 | gm_at_vcm | 70 to 250 nA/V | 113.6 to 218.8 (ff, -40 °C, 0.8 V) |
-| buffer_gain_at_vcm | at least 0.9 | 0.9899 (ff, 85 °C, 0.5 V) |
-| follower_gain | at least 0.9 | 0.9202 (tt, 27 °C, 0.8 V) |
-| follower_gain_mc | at least 0.9, every sample | 0.9066 (tt, 27 °C, 0.8 V, sample 8) |
+| buffer_gain_at_vcm | at least 0.9 | 0.9893 (ff, 85 °C, 0.5 V) |
+| follower_gain | at least 0.9 | 0.9203 (tt, 27 °C, 0.8 V) |
+| follower_gain_mc | at least 0.9, every sample | 0.9064 (tt, 27 °C, 0.8 V, sample 8) |
 | follower_peaking | at most 1 dB | 0 dB at every corner |
-| follower_startup | at most 10 mV | 0.71 mV (fs, 85 °C, 0.8 V) |
+| follower_startup | at most 10 mV | 0.057 mV (tt, 85 °C, 0.8 V) |
+| input_range (stretch) | at least 80 mV | missed: 26.7 mV (ss, -40 °C, 0.8 V) |
 | z_capacitance (stretch) | none | 0.159 to 0.250 pF |
 
 The layout faults on SG13G2:
