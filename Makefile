@@ -8,7 +8,7 @@ TABLE_SOURCES := necova/gmid.py necova/spice.py necova/kits/__init__.py
 SIZING_SOURCES := necova/vdba.py necova/vdba_sizing.py necova/predict.py necova/buffer.py necova/sizing.py \
 	necova/equations.py
 
-.PHONY: all build signoff tables designs netlists test views clean
+.PHONY: all build signoff tables designs netlists test views datasheets check-datasheets clean
 
 all: build signoff
 
@@ -49,10 +49,17 @@ build/designs/vdba_%.toml: build/gmid/%/done $(SIZING_SOURCES) necova/kits/%.py 
 test: $(VENV)/installed tables
 	$(PYTHON) -m pytest -q
 
-# committed abstracts, compared with the built ones by signoff's rebuilt check
+# committed abstracts and schematic netlists, compared with the built ones by signoff's rebuilt check
 views: build designs
-	$(foreach kit,$(KITS),cp build/$(kit)/dtpair.lef build/$(kit)/vdba.lef views/$(kit)/ &&) true
+	$(foreach kit,$(KITS),cp build/$(kit)/dtpair.lef build/$(kit)/vdba.lef build/$(kit)/vdba.spice views/$(kit)/ &&) true
 	$(foreach kit,$(DESIGN_KITS),cp build/designs/vdba_$(kit).toml designs/vdba_$(kit).toml &&) true
+
+# datasheets from each kit's last signoff run; check-datasheets writes them again into build/doc and compares
+datasheets:
+	$(foreach kit,$(DESIGN_KITS),$(PYTHON) -m necova.cli datasheet $(kit) &&) true
+
+check-datasheets:
+	$(foreach kit,$(DESIGN_KITS),$(PYTHON) -m necova.cli datasheet $(kit) --check &&) true
 
 clean:
 	rm -rf build

@@ -215,7 +215,8 @@ the test or run that will cover each.
        emitter bias, and counts them in gm and supply current.
      - The sizing report's wells_pa and pnp_pa columns. On SG13G2 the
        forward current of the buffer's wells on z at 0.8 V set the replica's
-       source copy (README, Sizing). The datasheet is not written yet.
+       source copy (README, Sizing). The datasheets (doc/vdba_KIT.md)
+       print the measured supply current, which holds these currents.
    * - DR15
      - The buffer's tail, load and replica copy had their bodies at vdd,
        which needed a second bias diode, and the budget left out the

@@ -1,9 +1,11 @@
 import argparse
+import os
 import sys
 from dataclasses import replace
 from pathlib import Path
 
 from .circuit import CircuitError
+from .datasheet import DatasheetError, differences, write as write_datasheet
 from .dtpair import Dtpair
 from .gmid import PROCESSES, Table, TableError, build_tables, summary
 from .ihp import CELLS as IHP_CELLS, IhpError, check as check_ihp
@@ -96,6 +98,14 @@ def main(argv=None):
                             help="interpolate sizes that lie between the tables' grid sizes, which the kit "
                                  "otherwise refuses because I_D there can be far from ngspice's")
     predicting.add_argument("--corner", action="append", help="predict only this corner, again for more")
+    sheet = commands.add_parser("datasheet", help="write doc/vdba_KIT.md from the kit's last signoff run and the "
+                                                  "sizing tool's report")
+    sheet.add_argument("kit")
+    sheet.add_argument("--run", help="signoff's run folder (default build/signoff/vdba_KIT)")
+    sheet.add_argument("--prediction", help="the sizing report (default build/designs/vdba_KIT.csv)")
+    sheet.add_argument("--out", default="doc", help="folder for the datasheet and its layout picture")
+    sheet.add_argument("--check", action="store_true",
+                       help="write into build/doc instead, and fail where a printed figure differs from doc/")
     checking = commands.add_parser("check", help="the project's own layout checks")
     checks = checking.add_subparsers(dest="check", required=True)
     wells = checks.add_parser("wells", help="check that every n-well island holds units of one device and every "
@@ -120,12 +130,14 @@ def main(argv=None):
             return predict_command(arguments)
         if arguments.command == "netlist":
             return netlist_command(arguments)
+        if arguments.command == "datasheet":
+            return datasheet_command(arguments)
         if arguments.command == "check":
             return ihp_command(arguments) if arguments.check == "ihp" else wells_command(arguments)
         folder = build(arguments.kit, arguments.out, arguments.width, arguments.length, arguments.units,
                        arguments.record)
     except (KitError, CircuitError, LayoutError, TableError, NgspiceError, OutputError, SizingError, DesignError,
-            PredictionError, BufferError, WellsError, IhpError) as error:
+            PredictionError, BufferError, WellsError, IhpError, DatasheetError) as error:
         print(f"necova: {error}", file=sys.stderr)
         return 2
     print(f"necova: wrote {folder}")
@@ -212,6 +224,32 @@ def netlist_command(arguments):
     path = writable(Path(arguments.out) / kit.name) / "vdba.spice"
     path.write_text(text)
     print(f"necova: wrote {path}")
+    return 0
+
+
+def datasheet_command(arguments):
+    kit = load(arguments.kit)
+    name = f"vdba_{kit.name}"
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise DatasheetError("PDK_ROOT is not set")
+    out = Path("build/doc") if arguments.check else Path(arguments.out)
+    path = write_datasheet(kit.name, Path.cwd(), arguments.run or f"build/signoff/{name}",
+                           arguments.prediction or f"build/designs/{name}.csv", writable(out),
+                           Path(pdk_root) / kit.layer_properties)
+    print(f"necova: wrote {path}")
+    if not arguments.check:
+        return 0
+
+    committed = Path(arguments.out) / path.name
+    if not committed.is_file():
+        raise DatasheetError(f"{committed} not found; write it with 'necova datasheet {kit.name}'")
+    found = differences(committed.read_text(), path.read_text())
+    for line in found:
+        print(f"necova: {committed} differs:\n{line}", file=sys.stderr)
+    if found:
+        return 1
+    print(f"necova: {committed} holds the figures of this run")
     return 0
 
 

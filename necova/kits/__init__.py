@@ -101,6 +101,7 @@ class Kit:
     well_enclosure_um: float = 0.0  # n-well past p+ diffusion
     instance_words: str = ""   # written after W and L on every transistor instance
     grid_sizes_only: bool = False   # tables are looked up only at their own W and L
+    layer_properties: str = ""   # KLayout layer colours under PDK_ROOT, for pictures
 
     def rule(self, name):
         try:

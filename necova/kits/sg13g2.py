@@ -219,4 +219,5 @@ KIT = Kit(
                "topmet1": "TopMetal1"},
     well_spacing_um=RULES["NW.b1"].value_um,
     well_enclosure_um=RULES["NW.c"].value_um,
+    layer_properties="ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp",
 )

@@ -186,4 +186,5 @@ KIT = Kit(
     # the models are binned in W and L, so between the table sizes I_D is far from the blend of its
     # neighbours (+31 % at W/L = 7/1.5 um); lookups stay on the grid
     grid_sizes_only=True,
+    layer_properties="sky130A/libs.tech/klayout/tech/sky130A.lyp",
 )

@@ -275,7 +275,7 @@ The floorplan (`FLOORPLAN` in `necova/vdba_layout.py`) stands the devices in nin
 
 A turned-over row has its gates below and its sources and drains above, so that two rows share a channel for the nets that both use. Metal 1 strips lead every gate, body pad, source and drain into the channel beside its row, where each net has one metal 2 bus. The buses lie on tracks at a 0.54 um pitch, packed by the left-edge rule, and a net whose strip from above would cross another net's strip from below takes a higher track. A net that reaches more than one channel has one vertical metal 3 trunk across the rows, in the free column nearest its connections, with a via2 on each of its buses, on the pair's buses and on a metal 2 pad on the pair's ring. Ports are pinned on their trunks, or on metal 2 where a net has none. The Miller capacitor sits at the lower right, partly over the right ends of two nfet bias rows, and no other trunk runs over it.
 
-bm (the buffer's mirror node) and z are kept short and away from w. The layout is refused when either runs beside w on one metal for more than 5 um closer than 1 um; the layout of this commit has none of either. The drawn block is 105.65 um by 70.385 um, 7436 um² (`necova build sky130`), against 7242.2 um² from the sizing tool's estimate (+2.7%, `tests/test_vdba_layout.py` holds the two within 15%). `doc/vdba_sky130.png` shows the layout (drawn by `doc/picture.py`).
+bm (the buffer's mirror node) and z are kept short and away from w. The layout is refused when either runs beside w on one metal for more than 5 um closer than 1 um; the layout of this commit has none of either. The drawn block is 105.65 um by 70.385 um, 7436 um² (`necova build sky130`), against 7242.2 um² from the sizing tool's estimate (+2.7%, `tests/test_vdba_layout.py` holds the two within 15%). `doc/vdba_sky130.png` shows the layout (drawn by `necova datasheet sky130` with the kit's KLayout layer colours).
 
 `necova check wells sky130` (run by `make build`) reads the built GDS and netlist of dtpair and vdba and fails unless every pfet lies in one n-well island, an island holds the units of one device only (units that sit on the same nets, labelled or joined by metal, while every unit of the input pair keeps an island of its own), every DTMOS island's n-tap is on its own gate and every other island's on the body that the netlist gives it, and the p+ ring around the input pair is a closed polygon around every device gated by p or n. It found 19 DTMOS islands, 3 other islands and a closed ring in the VDBA of this commit. On SG13G2 it reads Activ with and without pSD, inside and outside NWell, in place of SKY130's tap and implant layers.
 
@@ -383,6 +383,30 @@ The layout faults on SG13G2:
 | nza's substrate tie left out, so its far end lies 21.2 um from the next tie (tie_removed) | `necova check ihp`, LU.b |
 | a 0.4 um wide Metal2 run of 2 um on vcm placed 0.21 um beside vcm's first strip (wide_metal) | `necova check ihp`, M2.e |
 
+## Views
+
+| View | File | Written by |
+|---|---|---|
+| schematic netlist | `views/KIT/vdba.spice` | `necova netlist KIT`, copied by `make views` |
+| abstract | `views/KIT/vdba.lef` | `necova build KIT`, copied by `make views` |
+| xschem symbol | `views/vdba.sym` | kept by hand, one symbol for both kits |
+| datasheet | `doc/vdba_KIT.md` and `doc/vdba_KIT.png` | `necova datasheet KIT` (`make datasheets`) |
+
+signoff's rebuilt check holds each committed netlist and abstract equal to the one just built. The netlist view is the subcircuit `vdba` with its pins in the order vdd, vss, ibias, p, n, z, w, vcm. It needs the kit's transistor models and, on SG13G2, the MIM capacitor's library (`cornerCAP.lib`).
+
+The symbol carries the eight pins with their directions (vdd and vss inout, ibias, p and n in, z, w and vcm out) in the subcircuit's order, and is a primitive, so xschem writes the instance line and leaves the subcircuit to the included netlist. `benches/xschem/follower.sch` places it in the follower connection of `benches/follower.sp` (w joined to n, 10 pF on z, 10 nA into ibias, p at V(vcm) plus a swept shift) with the bench's control block, and `benches/xschem/xschemrc` finds the symbol and xschem's own devices:
+
+    xschem --rcfile benches/xschem/xschemrc -q -x -n -s -o build/xschem -N follower.spice benches/xschem/follower.sch
+
+`tests/test_symbol.py` netlists the schematic this way, runs it with ngspice on each kit's netlist view at tt, 27 °C, 0.5 V and holds its follower slope within 0.5% of the follower bench's figure from `signoff sim` on the schematic. It also applies `tests/cases/symbol_pins_swapped.patch` (n listed before p) to a copy and expects the slope to miss.
+
+| Kit | xschem schematic | signoff sim, follower bench | Pins swapped |
+|---|---|---|---|
+| SKY130 | 0.991154 | 0.991195 | -0.0026 |
+| SG13G2 | 0.985337 | 0.985337 | -0.0002 |
+
+`necova datasheet KIT` writes the datasheet from the kit's last `signoff run` (`build/signoff/vdba_KIT/spec/values.csv` and `report.json`) and the sizing tool's report (`build/designs/vdba_KIT.csv`). It refuses a run whose inputs have changed since (the hashes in report.json), and names both runs and their commit. CI writes each datasheet again into `build/doc` from its own run (`make check-datasheets`) and fails where any line other than the two run lines differs, so every printed figure must be reproduced at its printed precision.
+
 ## Set-up and use
 
 A fresh machine needs these commands:
@@ -390,9 +414,10 @@ A fresh machine needs these commands:
     make        # builds every netlist, layout and LEF from source and runs signoff on each configuration
     make tables # the gm/ID tables of both kits
     make designs # the design records, after the tables
-    make test   # the test suite, after the tables
+    make test   # the test suite, after the tables and make build
+    make datasheets # doc/vdba_KIT.md from the last signoff run of each kit
 
-`make` makes a virtual environment in `.venv` with the project's Python dependencies (numpy, scipy, klayout and pytest) on its first run. The tools ngspice, magic, netgen and klayout must be on the path, and so must `signoff`, the sign-off command that the project needs. signoff judges DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the LEF and the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+`make` makes a virtual environment in `.venv` with the project's Python dependencies (numpy, scipy, klayout and pytest) on its first run. The tools ngspice, magic, netgen, klayout and xschem must be on the path, and so must `signoff`, the sign-off command that the project needs. signoff judges DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the LEF and the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 scipy serves the equation layer's fits. gdsfactory and the kits' own PCell libraries are not used, because every shape is drawn by the project's generator from its rule table.
 
@@ -406,9 +431,9 @@ The locked specification is `signoff/vdba_sky130.limits.toml` and `signoff/vdba_
 |---|---|
 | necova/ | the generator: kits, gm/ID tables, equations, sizing, circuit, layout, command line |
 | designs/ | committed design records, written by `necova size` |
-| benches/ | the ngspice benches that signoff runs, and the gm bench's post script |
+| benches/ | the ngspice benches that signoff runs, the gm bench's post script, and xschem schematics of the benches under benches/xschem |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| views/ | committed views (LEF) of both kits |
+| views/ | committed views of both kits (netlist and LEF) and the xschem symbol |
 | tests/ | pytest cases, tests/cases for inputs the project writes, tests/fixtures for files from elsewhere, tests/faults for the planted faults |
-| doc/ | design review table, the SG13G2 layout reference and pictures of both layouts |
+| doc/ | the datasheets of both kits with their layout pictures, the design review table and the SG13G2 layout reference |
 | .ci/run | the CI script |
