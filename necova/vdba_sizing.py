@@ -271,18 +271,18 @@ def rest(block, response, level, ota_shift=0.0, buffer_shift=0.0, points=41):
         w = response.at("w", vz) + buffer_shift
         return block.ota(vp, w, vz).z_current + response.at("z_current", vz)
 
-    # the ends of the sweep can fall outside the tables, so the root is bracketed on a coarse grid first
-    grid = np.linspace(0.005, block.vdd - 0.005, points)
-    found = []
-    for vz in grid:
+    # the ends of the sweep can fall outside the tables, so the root is bracketed on a coarse grid first,
+    # walked up from vss only as far as the first bracket
+    previous = None
+    for vz in np.linspace(0.005, block.vdd - 0.005, points):
         try:
-            found.append((float(vz), excess(float(vz))))
+            point = (float(vz), excess(float(vz)))
         except PredictionError:
             continue
-    for (low, f_low), (high, f_high) in zip(found, found[1:]):
-        if f_low > 0 >= f_high:
-            vz = bisect(excess, low, high, block.where("follower rest"), iterations=30)
+        if previous is not None and previous[1] > 0 >= point[1]:
+            vz = bisect(excess, previous[0], point[0], block.where("follower rest"), iterations=30)
             return Rest(vp, vz, response.at("w", vz) + buffer_shift)
+        previous = point
     raise PredictionError(f"{block.where('follower rest')}: no level of z balances the OTA with p at {vp:.4g} V")
 
 
