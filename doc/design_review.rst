@@ -378,14 +378,17 @@ the test or run that will cover each.
        while the first whole block took 4068 s on two cores.
      - medium
      - Tests share one model load for several devices and one prediction
-       for several limit cases, the table step uses every core of its
-       affinity instead of subtracting the machine's load, and the SKY130
-       extraction leaves out wire resistance, which moved no figure and made
-       every extracted run four times slower.
-     - The two-core CI time in the closing note of each issue: 2319 s on a
-       clean clone of the first packed layout, and 2818 s once both kits'
-       layouts, their extracted benches and fourteen faults ran (commit
-       9ae723f).
+       for several limit cases, and the table step uses every core of its
+       affinity. With R-C extraction on both kits the benches reach their
+       figures in few solves (the offset by secant steps, the range and
+       slopes from coarse sweeps with interpolated crossings), CI makes
+       both kits' tables and records at once and starts both kits'
+       sign-off beside the tests, and the sizing tool's rest point stops
+       at the first bracket of its grid.
+     - The README's CI table, from clean clones pinned to two cores and on
+       eight. The two-core time is in the closing note of each issue:
+       2319 s at the first packed layout, 2818 s at 9ae723f (capacitance
+       only), 3756 s at 532407f (R-C extraction on both kits).
    * - DR36
      - The VDBA's own DTMOS bias mirrors copy with a ratio that moves with
        temperature: a 4/2 diode at 10 nA, 0.5 V, copied at V_SD = 0.25 V,

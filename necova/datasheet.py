@@ -33,10 +33,10 @@ PREDICTED = [("gm", "gm_nav", "nA/V"), ("supply_current", "supply_na", "nA"), ("
 # section 3 (Figure 11)
 PAPER = {
     "process": "TSMC 0.18 um, LTspice simulation",
-    "supply": "0.4 V (±0.2 V)",
-    "power": "6.22 nW",
-    "gm": "64 nA/V",
-    "bandwidth": "3.66 kHz",
+    "supply": "0.4 (±0.2)",
+    "power": "6.22",
+    "gm": "64",
+    "bandwidth": "3.66",
     "thd": "under 2% at 50 mVpp and 100 Hz, in its biquad filter",
 }
 
@@ -182,20 +182,53 @@ def power_nw(values, corners, row="supply_current"):
             if corner.process == "tt"]
 
 
-def figure(value):
-    """Four significant digits, in plain decimals from 0.001 up to a million."""
+def figure(value, digits=3):
+    """Three significant digits, in plain decimals from 0.001 up to a million."""
     if value == 0 or not 1e-3 <= abs(value) < 1e6:
-        return f"{value:.4g}"
-    decimals = max(0, 3 - math.floor(math.log10(abs(value))))
-    return f"{value:.{decimals}f}"
+        return f"{value:.{digits}g}"
+    exponent = math.floor(math.log10(abs(value)))
+    decimals = digits - 1 - exponent
+    if decimals >= 0:
+        return f"{value:.{decimals}f}"
+    return f"{round(value, decimals):.0f}"
+
+
+def at_resolution_of(value, reference, digits=3):
+    """value rounded to the last printed place of reference, as a margin is printed beside its figure."""
+    if reference == 0:
+        return figure(value, digits)
+    place = math.floor(math.log10(abs(reference))) - digits + 1
+    rounded = round(value, -place)
+    return f"{rounded:.{max(0, -place)}f}"
 
 
 def relative(value, reference):
-    return f"{100 * (value - reference) / abs(reference):+.1f}%"
+    return f"{100 * (value - reference) / abs(reference):+.1f}"
+
+
+def floor_of(row):
+    """Below a tenth of a lone upper limit a figure is printed only as under that tenth, because such
+    figures (a start-up distance of microvolts, a peak of 1e-11 dB) move from run to run of one commit."""
+    if row.minimum is None and row.maximum is not None and row.maximum > 0:
+        return row.maximum / 10
+    return None
+
+
+def shown(row, value):
+    """A least or greatest figure: two significant digits for a row without limits, whose figures are only
+    measured, and some of which (gm over dIz/dVz) move by a few percent from run to run."""
+    floor = floor_of(row)
+    if floor is not None and abs(value) < floor:
+        return f"< {floor:g}"
+    if row.minimum is None and row.maximum is None:
+        return figure(value, 2)
+    return figure(value)
 
 
 def caught(text):
-    """What caught a fault, from signoff's text: the check, then the first clause of its finding."""
+    """The check that caught a fault, or the own command's message."""
+    if text.startswith("caught by "):
+        return text[len("caught by "):].split(": ")[0]
     return text.split("; ")[0].strip()
 
 
@@ -252,8 +285,10 @@ def render(kit_name, rows, values, report, prediction, corners, pin_table, pictu
              "The subcircuit is `vdba` with its pins in the order above (`views/"
              f"{kit_name}/vdba.spice`), and `views/vdba.sym` is its xschem symbol.", "",
              "## Specification", "",
-             "Each row's worst figure over the corners and mismatch samples of R1, after extraction. The margin is "
-             "the distance to the nearer limit.", "",
+             "Each row's worst figure over the corners and mismatch samples of R1, after extraction, to three "
+             "significant digits. The margin is the distance to the nearer limit, at the figure's last place. A row "
+             "without limits gives only its least and greatest figures, to two digits, and a figure below a tenth "
+             "of a lone upper limit is given only as under that tenth.", "",
              "| Row | Kind | Limit | Unit | Worst (R1) | Where | Margin | Least | Greatest | Status |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -261,20 +296,24 @@ def render(kit_name, rows, values, report, prediction, corners, pin_table, pictu
         least = min(value.value for value in found)
         greatest = max(value.value for value in found)
         chosen = worst(row, found)
+        floor = floor_of(row)
         if chosen is None:
             cells, status = ["", "", ""], "measured"
+        elif floor is not None and abs(chosen[0].value) < floor:
+            cells, status = [shown(row, chosen[0].value), "every corner", f"> {row.maximum - floor:g}"], "met"
         else:
             value, margin = chosen
-            cells, status = [figure(value.value), value.where, figure(margin)], "met" if margin >= 0 else "missed"
+            cells = [figure(value.value), value.where, at_resolution_of(margin, value.value)]
+            status = "met" if margin >= 0 else "missed"
         lines.append(f"| {row.name} | {row.kind} | {row.limit} | {row.unit} | {' | '.join(cells)} | "
-                     f"{figure(least)} | {figure(greatest)} | {status} |")
+                     f"{shown(row, least)} | {shown(row, greatest)} | {status} |")
 
     lines += ["", "## Power", "", "Supply current times vdd at the typical corners of R1.", "",
-              "| Corner | vdd | Supply current | Power (R1) |", "|---|---|---|---|"]
+              "| Corner | vdd (V) | Supply current (nA) | Power (nW, R1) |", "|---|---|---|---|"]
     by_name = {corner.name: corner for corner in corners}
     for name, power in power_nw(values, corners):
-        lines.append(f"| {name} | {by_name[name].vdd:g} V | {figure(value_at(values, 'supply_current', name))} nA "
-                     f"| {figure(power)} nW |")
+        lines.append(f"| {name} | {by_name[name].vdd:g} | {figure(value_at(values, 'supply_current', name))} "
+                     f"| {figure(power)} |")
 
     gm_values = [value for value in values_of(values, "gm") if value.where in by_name]
     lowest = min(gm_values, key=lambda value: value.value).where
@@ -284,7 +323,7 @@ def render(kit_name, rows, values, report, prediction, corners, pin_table, pictu
     lines += ["", "## Prediction against the block", "",
               f"The sizing tool's figures (R2) against the extracted block (R1) at tt, 27 °C and at the corners of the "
               f"lowest ({lowest}) and highest ({highest}) gm.", "",
-              "| Figure | Corner | Unit | Predicted (R2) | Simulated (R1) | Difference |", "|---|---|---|---|---|---|"]
+              "| Figure | Corner | Unit | Predicted (R2) | Simulated (R1) | Difference (%) |", "|---|---|---|---|---|---|"]
     for row, key, unit in PREDICTED:
         for name in chosen:
             if name not in prediction or key not in prediction[name]:
@@ -294,22 +333,21 @@ def render(kit_name, rows, values, report, prediction, corners, pin_table, pictu
                          f"{relative(predicted, simulated)} |")
 
     typical = "typ_27c_0v50"
-    ours = {"process": f"{title}, ngspice after R-C extraction",
-            "supply": "0.5 and 0.8 V",
-            "power": f"{figure(dict(power_nw(values, corners))[typical])} nW at {typical} (R1)",
-            "gm": f"{figure(value_at(values, 'gm', typical))} nA/V at {typical} (R1)",
-            "bandwidth": f"{figure(value_at(values, 'gm_bandwidth', typical) / 1000)} kHz at {typical}, "
-                         f"1 pF on z (R1)",
+    ours = {"process": f"{title}, ngspice after R-C extraction", "supply": "0.5 and 0.8",
+            "power": figure(dict(power_nw(values, corners))[typical]),
+            "gm": figure(value_at(values, "gm", typical)),
+            "bandwidth": figure(value_at(values, "gm_bandwidth", typical) / 1000),
             "thd": "not measured yet, the biquad comes later"}
     lines += ["", "## Against the paper", "",
-              "The paper's figures are simulations of its own circuit and gate nothing here.", "",
-              "| | This block | Başak and Kaçar (2017) |", "|---|---|---|",
-              *[f"| {label} | {ours[key]} | {PAPER[key]} |" for key, label in
-                (("process", "Process"), ("supply", "Supply"), ("power", "Power"), ("gm", "Transconductance"),
-                 ("bandwidth", "gm bandwidth"), ("thd", "THD"))]]
+              f"This block's figures are at {typical} (R1), the gm bandwidth with 1 pF on z. The paper's are "
+              "simulations of its own circuit and gate nothing here.", "",
+              "| Figure | Unit | This block | Başak and Kaçar (2017) |", "|---|---|---|---|",
+              *[f"| {label} | {unit} | {ours[key]} | {PAPER[key]} |" for key, label, unit in
+                (("process", "Process", ""), ("supply", "Supply", "V"), ("power", "Power", "nW"),
+                 ("gm", "Transconductance", "nA/V"), ("bandwidth", "gm bandwidth", "kHz"), ("thd", "THD", ""))]]
 
     lines += ["", "## Layout", "", f"![layout of the VDBA]({picture})", "",
-              f"{figure(area)} um² (R1), drawn by `necova build {kit_name}`.", "",
+              f"The block is {figure(area, 4)} um² (R1), drawn by `necova build {kit_name}`.", "",
               "## Faults", "", "Each fault is planted in a copy of the project by R1, which must catch it.", "",
               "| Fault | Caught by (R1) |", "|---|---|"]
     faults = sorted(report["checks"]["faults"]["items"], key=lambda item: str(item.get("name", "")))
@@ -320,12 +358,46 @@ def render(kit_name, rows, values, report, prediction, corners, pin_table, pictu
     return "\n".join(lines) + "\n"
 
 
+NUMBER = re.compile(r"[-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?")
+
+
+def resolution(text):
+    """One unit in the last printed place of a number, and at least in its third significant digit."""
+    mantissa, _, exponent = text.lower().partition("e")
+    decimals = len(mantissa.partition(".")[2])
+    value = abs(float(text))
+    place = 10.0 ** (-decimals + (int(exponent) if exponent else 0))
+    if value == 0:
+        return place
+    return max(place, 10.0 ** (math.floor(math.log10(value)) - 2))
+
+
+def cells_agree(old, new):
+    """Two table cells agree when their text is equal, or both are numbers that differ by at most one unit
+    of their printed precision, which a rounding boundary allows."""
+    if old == new:
+        return True
+    if not (NUMBER.fullmatch(old) and NUMBER.fullmatch(new)):
+        return False
+    return abs(float(old) - float(new)) <= 1.0001 * max(resolution(old), resolution(new))
+
+
 def differences(committed, built):
-    """Lines that differ between two datasheets, the run lines aside."""
+    """Lines that differ between two datasheets at their printed precision, the run lines aside."""
     def kept(text):
         return [line for line in text.splitlines() if not line.startswith(RUN_LINE)]
+
+    def agree(old, new):
+        if old == new:
+            return True
+        if not (old.startswith("|") and new.startswith("|")):
+            return False
+        old_cells, new_cells = old.strip("|").split("|"), new.strip("|").split("|")
+        return len(old_cells) == len(new_cells) and all(
+            cells_agree(a.strip(), b.strip()) for a, b in zip(old_cells, new_cells))
+
     old, new = kept(committed), kept(built)
-    found = [f"- {a}\n+ {b}" for a, b in zip(old, new) if a != b]
+    found = [f"- {a}\n+ {b}" for a, b in zip(old, new) if not agree(a, b)]
     if len(old) != len(new):
         found.append(f"{len(old)} lines against {len(new)}")
     return found

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from necova.datasheet import (DatasheetError, Row, Value, differences, figure, pins, power_nw, read_prediction,
-                              read_report, read_rows, read_values, render, stale_inputs, worst)
+from necova.datasheet import (DatasheetError, Row, Value, cells_agree, differences, figure, pins, power_nw,
+                              read_prediction, read_report, read_rows, read_values, render, shown, stale_inputs, worst)
 from necova.sizing import read_limits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -119,17 +119,18 @@ def test_power_is_supply_current_times_vdd(sheet):
     assert len(current) == 1
     assert dict(power_nw(values, corners))["typ_27c_0v80"] == pytest.approx(current[0] * 0.8)
     cells = table_row(text, "typ_27c_0v80")
-    assert cells[1] == "0.8 V" and cells[3] == f"{figure(current[0] * 0.8)} nW"
+    assert cells[1:] == ["0.8", "42.9", "34.3"]
     assert current[0] * 0.8 == pytest.approx(34.31, abs=0.005)
 
 
 def test_spec_table_of_the_fixture(sheet):
     text, _, _ = sheet
-    assert table_row(text, "supply_current", "binding")[4:7] == ["51.73", "ff_85c_0v80", "28.27"]
-    assert table_row(text, "gm", "binding")[4:7] == ["225.7", "ff_m40c_0v80", "24.31"]
+    assert table_row(text, "supply_current", "binding")[4:7] == ["51.7", "ff_85c_0v80", "28.3"]
+    assert table_row(text, "gm", "binding")[4:7] == ["226", "ff_m40c_0v80", "24"]
     assert table_row(text, "input_range")[-1] == "missed"
-    assert table_row(text, "psrr")[-1] == "measured"
+    assert table_row(text, "psrr")[-3:] == ["23", "42", "measured"]
     assert table_row(text, "follower_gain_mc")[5] == "typ_27c_0v80 sample 8"
+    assert table_row(text, "follower_startup")[4:7] == ["< 1", "every corner", "> 9"]
     rows = {row.name for row in read_rows(LIMITS, CONFIG)}
     assert len(rows) == 18 and all(table_row(text, name) for name in rows)
 
@@ -137,13 +138,16 @@ def test_spec_table_of_the_fixture(sheet):
 def test_prediction_corners_of_the_fixture(sheet):
     text, _, _ = sheet
     assert "lowest (ss_85c_0v50) and highest (ff_m40c_0v80) gm" in text
-    assert table_row(text, "gm", "typ_27c_0v50")[3:5] == ["157.1", "156.0"]
+    assert table_row(text, "gm", "typ_27c_0v50")[3:6] == ["157", "156", "+0.7"]
 
 
 def test_faults_of_the_fixture(sheet):
     text, _, _ = sheet
-    assert table_row(text, "bias_mirror_width")[1].startswith("caught by spec:supply_current")
-    assert len(re.findall(r"^\| \w+ \| (caught by|the command)", text, flags=re.MULTILINE)) == 8
+    faults = text.split("## Faults")[1]
+    assert table_row(faults, "bias_mirror_width")[1] == "spec:supply_current"
+    assert table_row(faults, "offset_width")[1] == "spec:offset"
+    assert table_row(faults, "ring_open")[1] == "the command exited with 1 and printed 'ring around the input pair is open'"
+    assert len([line for line in faults.splitlines() if line.startswith("| ") and "Fault" not in line]) == 8
 
 
 # the comparison with the committed datasheet
@@ -154,10 +158,12 @@ def test_run_line_aside(sheet):
     assert other != text and differences(text, other) == []
 
 
-def test_last_printed_digit_differs(sheet):
+def test_figure_one_place_and_two_places_apart(sheet):
     text, _, _ = sheet
-    assert "| 51.73 |" in text
-    assert len(differences(text, text.replace("| 51.73 |", "| 51.74 |", 1))) == 1
+    assert "| 51.7 |" in text
+    assert differences(text, text.replace("| 51.7 |", "| 51.8 |", 1)) == []
+    assert len(differences(text, text.replace("| 51.7 |", "| 51.9 |", 1))) == 1
+    assert len(differences(text, text.replace("| ff_85c_0v80 |", "| fs_85c_0v80 |", 1))) == 1
 
 
 def test_line_missing(sheet):
@@ -166,9 +172,21 @@ def test_line_missing(sheet):
     assert differences(text, shorter)
 
 
+@pytest.mark.parametrize("old, new, agree", [("14500", "14600", True), ("14500", "14700", False),
+                                             ("+0.4", "+0.5", True), ("+0.4", "+0.6", False),
+                                             ("0.922", "0.923", True), ("0.922", "0.924", False),
+                                             ("< 1", "< 1", True), ("< 1", "0.9", False), ("6.37e-11", "6.38e-11", True),
+                                             ("typ_27c_0v50", "typ_27c_0v80", False)])
+def test_cells(old, new, agree):
+    assert cells_agree(old, new) is agree and cells_agree(new, old) is agree
+
+
 def test_figures():
-    assert figure(20867.8) == "20868"
-    assert figure(0.095449) == "0.09545"
-    assert figure(6.3744e-11) == "6.374e-11"
-    assert figure(-8.71836) == "-8.718"
+    assert figure(20867.8) == "20900"
+    assert figure(0.095449) == "0.0954"
+    assert figure(6.3744e-11) == "6.37e-11"
+    assert figure(-8.71836) == "-8.72"
     assert figure(0) == "0"
+    assert shown(Row("follower_startup", "own", "", "mV", maximum=10), 0.17) == "< 1"
+    assert shown(Row("follower_startup", "own", "", "mV", maximum=10), 1.7) == "1.70"
+    assert shown(Row("psrr", "stretch", "", "dB"), 37.57) == "38"

@@ -405,7 +405,7 @@ The symbol carries the eight pins with their directions (vdd and vss inout, ibia
 | SKY130 | 0.991154 | 0.991195 | -0.0026 |
 | SG13G2 | 0.985337 | 0.985337 | -0.0002 |
 
-`necova datasheet KIT` writes the datasheet from the kit's last `signoff run` (`build/signoff/vdba_KIT/spec/values.csv` and `report.json`) and the sizing tool's report (`build/designs/vdba_KIT.csv`). It refuses a run whose inputs have changed since (the hashes in report.json), and names both runs and their commit. CI writes each datasheet again into `build/doc` from its own run (`make check-datasheets`) and fails where any line other than the two run lines differs, so every printed figure must be reproduced at its printed precision.
+`necova datasheet KIT` writes the datasheet from the kit's last `signoff run` (`build/signoff/vdba_KIT/spec/values.csv` and `report.json`) and the sizing tool's report (`build/designs/vdba_KIT.csv`). It refuses a run whose inputs have changed since (the hashes in report.json), and names both runs and their commit. CI writes each datasheet again into `build/doc` from its own run (`make check-datasheets`) and fails where any line other than the two run lines differs, a figure by more than one unit in its last printed place. Two sign-off runs of one commit do not give equal figures, because Magic names and orders the R-C netlist's nodes differently in each run (the GDS differs only in its time stamp), so ngspice's sums round differently: over three runs of each kit (the CI runs of 532407f and 09f72a0 and the run in the working tree behind 6f50682) most figures moved by 1e-7 to 1e-4 of their value, the SKY130 follower_gain margin by 1.4%, the least SKY130 z_gain_at_vcm by 2% and the SG13G2 start-up distance at tt, 85 °C, 0.8 V from 0.056 to 0.918 mV. The datasheet therefore gives figures to three significant digits, margins at the last place of their figure, the rows without limits to two digits, and figures below a tenth of a lone upper limit only as under that tenth.
 
 ## Set-up and use
 
