@@ -388,7 +388,8 @@ the test or run that will cover each.
      - The README's CI table, from clean clones pinned to two cores and on
        eight. The two-core time is in the closing note of each issue:
        2319 s at the first packed layout, 2818 s at 9ae723f (capacitance
-       only), 3756 s at 532407f (R-C extraction on both kits).
+       only), 3756 s at 532407f (R-C extraction on both kits) and 3200 s
+       at dc93717, once the records are made at once.
    * - DR36
      - The VDBA's own DTMOS bias mirrors copy with a ratio that moves with
        temperature: a 4/2 diode at 10 nA, 0.5 V, copied at V_SD = 0.25 V,

@@ -425,6 +425,20 @@ scipy serves the equation layer's fits. gdsfactory and the kits' own PCell libra
 
 The locked specification is `signoff/vdba_sky130.limits.toml` and `signoff/vdba_sg13g2.limits.toml`, copied from the project's lock and never edited. `signoff/pending` lists every row, cell and fault that is not met or not built yet, and CI prints it. `tests/misses` lists the project's own test cases that fail, each with its reason.
 
+## CI
+
+`.ci/run` installs what it needs, checks that every tool is on the path, builds every view, makes both kits' tables and design records at once (`make -j2 tables designs`), starts both kits' `signoff run` in the background, runs `make test` beside them, compares the datasheets with the sign-off's figures and prints signoff/pending, tests/misses and the time of each step. The specification allows 60 minutes on two cores. Clean clones with an empty HOME, pinned with `taskset -c 0,1` for two cores:
+
+| Step | 2 cores, 532407f | 2 cores, dc93717 | 8 cores, 4ce9487 |
+|---|---|---|---|
+| make build | 21 s | 26 s | 26 s |
+| tables and design records | 495 + 1398 s, one after the other | 1537 s | 397 s |
+| make test, beside the sign-off | 1655 s | 1326 s | 639 s |
+| signoff run, both kits, from their start | 1842 s | 1634 s | 639 s |
+| whole run | 3756 s | 3200 s | 1065 s |
+
+Between the two two-core runs the records are made at once and the sizing tool's rest point stops at the first bracket of its grid, which left both records and reports unchanged. A run of 09f72a0 (records at once, the earlier rest point) took 3931 s while two sizing runs shared the machine's other cores, so it is not a clean figure. The eight-core run of 4ce9487 also compares the datasheets.
+
 ## Layout of the repository
 
 | Path | Contents |
