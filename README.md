@@ -389,7 +389,7 @@ The layout faults on SG13G2:
 |---|---|---|
 | schematic netlist | `views/KIT/vdba.spice` | `necova netlist KIT`, copied by `make views` |
 | abstract | `views/KIT/vdba.lef` | `necova build KIT`, copied by `make views` |
-| xschem symbol | `views/vdba.sym` | kept by hand, one symbol for both kits |
+| xschem symbol | `views/vdba.sym` | a source file, one symbol for both kits |
 | datasheet | `doc/vdba_KIT.md` and `doc/vdba_KIT.png` | `necova datasheet KIT` (`make datasheets`) |
 
 signoff's rebuilt check holds each committed netlist and abstract equal to the one just built. The netlist view is the subcircuit `vdba` with its pins in the order vdd, vss, ibias, p, n, z, w, vcm. It needs the kit's transistor models and, on SG13G2, the MIM capacitor's library (`cornerCAP.lib`).
@@ -398,7 +398,7 @@ The symbol carries the eight pins with their directions (vdd and vss inout, ibia
 
     xschem --rcfile benches/xschem/xschemrc -q -x -n -s -o build/xschem -N follower.spice benches/xschem/follower.sch
 
-`tests/test_symbol.py` netlists the schematic this way, runs it with ngspice on each kit's netlist view at tt, 27 °C, 0.5 V and holds its follower slope within 0.5% of the follower bench's figure from `signoff sim` on the schematic. It also applies `tests/cases/symbol_pins_swapped.patch` (n listed before p) to a copy and expects the slope to miss.
+`tests/test_symbol.py` netlists the schematic this way, runs it with ngspice on each kit's netlist view at tt, 27 °C, 0.5 V and holds its follower slope within 0.5% of the follower bench's figure from `signoff sim` on the schematic. It also applies `tests/cases/symbol_pins_swapped.patch` (n listed before p) to a copy and expects the slope to miss. The figures below are from a run of the test on the tree of 6f50682.
 
 | Kit | xschem schematic | signoff sim, follower bench | Pins swapped |
 |---|---|---|---|
