@@ -8,7 +8,7 @@ three sides: ordinary operation, limits and mode changes, and budgets. The
 review worked from the requirements and the plan alone, by reading and hand
 calculation. Several findings were then checked with ngspice runs recorded in
 the review, and the figures quoted from those runs were not repeated for this
-table. The findings DR1 to DR10 of the first round and DR11 to DR45 of the
+table. The findings DR1 to DR10 of the first round and DR11 to DR46 of the
 later rounds are listed below with the fix now in the plan. A second review
 added case R2-1, which concerns the level at which z and w rest in feedback.
 The DTMOS input pair cell (dtpair), the gm/ID tables of both kits, the equation
@@ -505,6 +505,12 @@ the test or run that will cover each.
        27 °C, 0.5 V against the earlier count on 0.1 mV steps (53.01
        against 53.1 mV). The predicted range against the bench comes with
        the new input stage.
+   * - DR46
+     - The README and datasheets omitted that z needs 10 pF in feedback and
+       that gm misses its row with both inputs 25 mV above V(vcm).
+     - low
+     - Both are stated.
+     - The datasheets' text, held by ``make check-datasheets``.
    * - R2-1
      - With w fed back to n and p held at vcm, as in a VDBA filter, z and w
        rest at vcm, yet the gm and buffer_gain rows hold z at 0.25 V and

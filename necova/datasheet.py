@@ -25,6 +25,13 @@ PIN_FUNCTIONS = {
     "vcm": "the block's own common-mode level, for its inputs and the filter's reference",
 }
 
+# use in a filter. The SG13G2 block was not run with 1 pF on z or with its inputs off V(vcm), so its
+# datasheet gives only the least capacitor.
+FEEDBACK = "In the feedback connection z needs at least 10 pF, the capacitor of the follower rows."
+FEEDBACK_FAILURE = {"sky130": "With 1 pF on z the connection oscillates."}
+INPUT_LEVEL = {"sky130": "gm holds its row with both inputs at V(vcm). With both inputs 25 mV above V(vcm), gm falls "
+                         "below {minimum:g} nA/V at -40 °C and 0.5 V."}
+
 # the block's figures against the sizing tool's prediction, in the units of both files
 PREDICTED = [("gm", "gm_nav", "nA/V"), ("supply_current", "supply_na", "nA"), ("follower_gain", "follower_gain", "V/V"),
              ("gm_bandwidth", "gm_bw_hz", "Hz")]
@@ -307,6 +314,13 @@ def render(kit_name, rows, values, report, prediction, corners, pin_table, pictu
             status = "met" if margin >= 0 else "missed"
         lines.append(f"| {row.name} | {row.kind} | {row.limit} | {row.unit} | {' | '.join(cells)} | "
                      f"{shown(row, least)} | {shown(row, greatest)} | {status} |")
+
+    if kit_name in INPUT_LEVEL:
+        minimum = {row.name: row.minimum for row in rows}.get("gm")
+        if minimum is None:
+            raise DatasheetError("the specification has no lower limit on gm")
+        lines += ["", INPUT_LEVEL[kit_name].format(minimum=minimum)]
+    lines += ["", " ".join(filter(None, (FEEDBACK, FEEDBACK_FAILURE.get(kit_name))))]
 
     lines += ["", "## Power", "", "Supply current times vdd at the typical corners of R1.", "",
               "| Corner | vdd (V) | Supply current (nA) | Power (nW, R1) |", "|---|---|---|---|"]

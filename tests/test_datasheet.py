@@ -141,6 +141,27 @@ def test_prediction_corners_of_the_fixture(sheet):
     assert table_row(text, "gm", "typ_27c_0v50")[3:6] == ["157", "156", "+0.7"]
 
 
+def test_use_in_a_filter():
+    corners, _ = read_limits(LIMITS)
+    rows = read_rows(LIMITS, CONFIG)
+    values = read_values(FIXTURES / "values_sg13g2.csv")
+    arguments = (values, read_report(FIXTURES / "report_sg13g2.json"),
+                 read_prediction(FIXTURES / "prediction_sg13g2.csv"), corners, [], "picture.png", RUNS)
+    least = "In the feedback connection z needs at least 10 pF, the capacitor of the follower rows."
+    level = "With both inputs 25 mV above V(vcm), gm falls below 70 nA/V at -40 °C and 0.5 V."
+
+    sky130 = render("sky130", rows, *arguments)
+    assert f"{least} With 1 pF on z the connection oscillates." in sky130 and level in sky130
+    assert sky130.index(level) < sky130.index("## Power")
+
+    sg13g2 = render("sg13g2", rows, *arguments)
+    assert f"\n{least}\n" in sg13g2 and "oscillates" not in sg13g2 and "25 mV above" not in sg13g2
+
+    without = [row if row.name != "gm" else Row("gm", "binding", "", "nA/V", maximum=250) for row in rows]
+    with pytest.raises(DatasheetError, match="no lower limit on gm"):
+        render("sky130", without, *arguments)
+
+
 def test_faults_of_the_fixture(sheet):
     text, _, _ = sheet
     faults = text.split("## Faults")[1]

@@ -31,6 +31,8 @@ Ports p, n, tail, da, db and vdd are labelled on metal 2 buses, vss on the metal
 
 In a VDBA filter w is fed back to an input (n) while p is held at vcm, so z and w rest at vcm and not at mid-rail. On SKY130 in sf at -40 °C and 0.5 V the band of vcm in which the rows hold is only 0.101 to 0.135 V (the sizing report of this commit), while the z output needs a few U_T above vss. The sizing tool therefore predicts gm with z at vcm and ±25 mV, and the follower slope in the block's own feedback connection with the 3σ offsets, at every corner, and the benches gm_vcm, buffer_vcm, follower and startup measure the same at the vcm level (see Netlists and benches).
 
+In the feedback connection z needs at least 10 pF, the capacitor of the follower rows. With 1 pF on z the SKY130 block oscillates in this connection.
+
 ## gm/ID tables
 
 `make tables` (or `necova tables KIT`) sweeps both transistor kinds of a kit at the five process corners and writes `build/gmid/KIT/PROCESS.npz`. Each corner is one ngspice deck that holds every swept device, so the models load once per corner, and the temperature is changed between analyses with `option temp`. Each deck runs in its own folder under `build/runs/tables/`, with one ngspice thread, and the corners of a kit run in parallel on the free cores. A line is printed as each corner finishes. The tables are build products and are not committed.
