@@ -2,8 +2,8 @@
 
 A voltage differencing buffered amplifier for nanowatt filters below 1 V. A weak-inversion OTA with a PMOS DTMOS input pair drives the current output z, and a unity-gain buffer copies z to w. The block is signed off after R-C extraction at 22 corners (SIGNOFF PASS in R1).
 
-Run R1: `signoff run signoff/vdba_sg13g2.toml` at dc93717 with uncommitted changes, build/signoff/vdba_sg13g2
-Run R2: `necova size sg13g2` at dc93717 with uncommitted changes, build/designs/vdba_sg13g2.csv
+Run R1: `signoff run signoff/vdba_sg13g2.toml` at bf08554, build/signoff/vdba_sg13g2
+Run R2: `necova size sg13g2` at bf08554, build/designs/vdba_sg13g2.csv
 
 ## Pins
 
@@ -45,6 +45,8 @@ Each row's worst figure over the corners and mismatch samples of R1, after extra
 | follower_peaking | own | at most 1 | dB | < 0.1 | every corner | > 0.9 | < 0.1 | < 0.1 | met |
 | follower_startup | own | at most 10 | mV | < 1 | every corner | > 9 | < 1 | < 1 | met |
 
+In the feedback connection z needs at least 10 pF, the capacitor of the follower rows.
+
 ## Power
 
 Supply current times vdd at the typical corners of R1.
@@ -72,9 +74,9 @@ The sizing tool's figures (R2) against the extracted block (R1) at tt, 27 °C an
 | supply_current | typ_27c_0v80 | nA | 43.1 | 42.9 | +0.5 |
 | supply_current | ss_85c_0v50 | nA | 39.0 | 37.4 | +4.1 |
 | supply_current | ff_m40c_0v80 | nA | 43.1 | 42.7 | +0.9 |
-| follower_gain | typ_27c_0v50 | V/V | 0.985 | 0.986 | -0.0 |
+| follower_gain | typ_27c_0v50 | V/V | 0.985 | 0.985 | -0.0 |
 | follower_gain | typ_27c_0v80 | V/V | 0.922 | 0.920 | +0.2 |
-| follower_gain | ss_85c_0v50 | V/V | 0.921 | 0.925 | -0.4 |
+| follower_gain | ss_85c_0v50 | V/V | 0.921 | 0.924 | -0.3 |
 | follower_gain | ff_m40c_0v80 | V/V | 0.982 | 0.985 | -0.3 |
 | gm_bandwidth | typ_27c_0v50 | Hz | 11700 | 22600 | -48.2 |
 | gm_bandwidth | typ_27c_0v80 | Hz | 13500 | 22600 | -40.3 |

@@ -2,8 +2,8 @@
 
 A voltage differencing buffered amplifier for nanowatt filters below 1 V. A weak-inversion OTA with a PMOS DTMOS input pair drives the current output z, and a unity-gain buffer copies z to w. The block is signed off after R-C extraction at 22 corners (SIGNOFF PASS in R1).
 
-Run R1: `signoff run signoff/vdba_sky130.toml` at dc93717 with uncommitted changes, build/signoff/vdba_sky130
-Run R2: `necova size sky130` at dc93717 with uncommitted changes, build/designs/vdba_sky130.csv
+Run R1: `signoff run signoff/vdba_sky130.toml` at bf08554, build/signoff/vdba_sky130
+Run R2: `necova size sky130` at bf08554, build/designs/vdba_sky130.csv
 
 ## Pins
 
@@ -44,6 +44,10 @@ Each row's worst figure over the corners and mismatch samples of R1, after extra
 | follower_gain_mc | own | at least 0.9 | V/V | 0.953 | typ_27c_0v80 sample 1 | 0.053 | 0.953 | 0.992 | met |
 | follower_peaking | own | at most 1 | dB | < 0.1 | every corner | > 0.9 | < 0.1 | < 0.1 | met |
 | follower_startup | own | at most 10 | mV | < 1 | every corner | > 9 | < 1 | < 1 | met |
+
+gm holds its row with both inputs at V(vcm). With both inputs 25 mV above V(vcm), gm falls below 70 nA/V at -40 °C and 0.5 V.
+
+In the feedback connection z needs at least 10 pF, the capacitor of the follower rows. With 1 pF on z the connection oscillates.
 
 ## Power
 
